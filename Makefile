@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile : Figlin set-up, benches and tests
+# ---------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER  ?= tt
+
+.PHONY: setup sine test pytest signoff bench pending clean
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps --no-build-isolation -e .
+
+# ---------------------------------------------------------------------------
+# Main job: the whole modulator at tt with a -12 dBFS sine
+# ---------------------------------------------------------------------------
+sine: setup
+	signoff sim signoff/figlin.toml sine --corner tt
+	$(PYTHON) benches/sine_post.py build/signoff/figlin.sim.sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
+
+# One bench at one corner while designing: make bench BENCH=hd3 CORNER=tt
+bench: setup
+	signoff sim signoff/figlin.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Tests: measurement scripts, then the whole sign-off of each configuration
+# ---------------------------------------------------------------------------
+test: setup pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    status=$${PIPESTATUS[0]}; \
+	    last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	    case "$$last" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) exit 1;; esac; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

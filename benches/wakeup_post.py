@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# wakeup_post.py : window means of the wake-up bitstreams
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+from measure.record import RecordError, read_columns, worst
+from measure.settle import bits_after_release, density_error_pct, settle_error_pct
+
+FIRST_WINDOW_S = 100e-6
+WINDOW_BITS = 128
+HALF_SCALE = {"pos": 0.5, "neg": -0.5}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    settle, density, swing1, swing2 = {}, {}, [], []
+    for name, share in HALF_SCALE.items():
+        time, clock, power_down, bitstream, int1, int2 = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 6)
+        bits, release = bits_after_release(time, clock, power_down, bitstream, vdd, FIRST_WINDOW_S, 2 * WINDOW_BITS)
+        settle[name] = settle_error_pct(bits, 0, WINDOW_BITS)
+        density[name] = density_error_pct(bits, 0, 2 * WINDOW_BITS, share)
+        awake = time >= release + FIRST_WINDOW_S
+        swing1.append(np.abs(int1[awake]).max())
+        swing2.append(np.abs(int2[awake]).max())
+        print(f"settle_{name}_pct = {settle[name]:.4f}")
+        print(f"density_{name}_pct = {density[name]:.4f}")
+        print(f"mean_{name} = {bits.mean():.5f}")
+
+    print(f"settle_error_pct = {worst(settle.values()):.4f}")
+    print(f"density_error_pct = {worst(density.values()):.4f}")
+    print(f"int1_swing_v = {max(swing1):.4f}")
+    print(f"int2_swing_v = {max(swing2):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, KeyError, ValueError) as error:
+        sys.exit(f"wakeup_post: {error}")

@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# settle.py : bitstream windows after wake-up
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from measure.record import RecordError, as_samples
+
+
+def sample_bits(time, voltage, edges, delay, threshold):
+    """Logic level of a waveform `delay` after each clock edge."""
+    time = as_samples(time, name="time")
+    voltage = as_samples(voltage, name="voltage")
+    if time.size != voltage.size:
+        raise RecordError("time and voltage differ in length")
+    if np.any(np.diff(time) < 0):
+        raise RecordError("time is not monotonic")
+    instants = np.asarray(edges, dtype=float) + delay
+    if instants.size == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise RecordError("the clock edges fall outside the record")
+    return (np.interp(instants, time, voltage) > threshold).astype(float)
+
+
+def window_mean(bits, first, count):
+    """Mean of `count` bits from index `first`."""
+    bits = as_samples(bits, name="bits", minimum=1)
+    if first < 0 or count < 1 or first + count > bits.size:
+        raise RecordError(f"window [{first}, {first + count}) is outside {bits.size} bits")
+    return float(bits[first : first + count].mean())
+
+
+def settle_error_pct(bits, first, count):
+    """Two consecutive windows' means apart, in % of full scale.
+
+    A density step of 1 spans the whole 400 mVpp full scale, so the
+    difference of two 0/1 means is already a share of full scale.
+    """
+    early = window_mean(bits, first, count)
+    late = window_mean(bits, first + count, count)
+    return 100.0 * abs(late - early)
+
+
+def density_error_pct(bits, first, count, input_share):
+    """Mean density against the ideal one for an input of `input_share` of full scale."""
+    if not -1.0 <= input_share <= 1.0:
+        raise RecordError(f"input share {input_share} is beyond full scale")
+    ideal = 0.5 * (1.0 + input_share)
+    return 100.0 * abs(window_mean(bits, first, count) - ideal)
+
+
+def crossings(time, voltage, threshold, rising=True):
+    """Times at which a waveform crosses `threshold`, by linear interpolation."""
+    time = as_samples(time, name="time")
+    voltage = as_samples(voltage, name="voltage")
+    if time.size != voltage.size:
+        raise RecordError("time and voltage differ in length")
+    above = voltage > threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def bits_after_release(time, clock, power_down, bitstream, vdd, start, count):
+    """The `count` bits decided on the clock edges from `start` after power-down release.
+
+    Each bit is read half a clock period after its edge, where the retimed
+    output has long settled and the next decision has not yet reached it.
+    """
+    threshold = 0.5 * vdd
+    releases = crossings(time, power_down, threshold, rising=False)
+    if releases.size != 1:
+        raise RecordError(f"{releases.size} power-down releases in the record, one expected")
+    edges = crossings(time, clock, threshold, rising=True)
+    edges = edges[edges >= releases[0] + start]
+    if edges.size < count + 1:
+        raise RecordError(f"{edges.size} clock edges after {start} s, {count + 1} needed")
+    period = float(np.median(np.diff(edges)))
+    return sample_bits(time, bitstream, edges[:count], 0.5 * period, threshold), releases[0]

@@ -1,0 +1,172 @@
+* ---------------------------------------------------------------------------
+* figlin_int1.spice : harmonic-cancelled first transconductor and integrator
+* ---------------------------------------------------------------------------
+.subckt figlin_int1 VDD VSS INP INN OUTP OUTN FP FN CMO CMI ISNK ISRC
+
+* ---------------------------------------------------------------------------
+* Input divider
+* ---------------------------------------------------------------------------
+xrdiv1 INP  DIVP VSS sky130_fd_pr__res_high_po w=0.35 l=74  $ 75 kOhm unit
+xrdiv2 DIVP DIVM VSS sky130_fd_pr__res_high_po w=0.35 l=74  $ unit, first half of 2R
+xrdiv3 DIVM DIVN VSS sky130_fd_pr__res_high_po w=0.35 l=74  $ unit, second half of 2R
+xrdiv4 DIVN INN  VSS sky130_fd_pr__res_high_po w=0.35 l=74  $ unit
+
+* ---------------------------------------------------------------------------
+* Primary pair, 8 units a side
+* ---------------------------------------------------------------------------
+* Each pair's well is its own common source, so body effect cannot move the
+* overdrive of one pair against the other.
+xmpp1 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uS at 0.5 uA, L=20 for flicker
+xmpp2 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpp3 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpp4 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpp5 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpp6 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpp7 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpp8 FP DIVP SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit
+xmpn1 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn2 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn3 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn4 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn5 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn6 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn7 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+xmpn8 FN DIVN SP SP sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmpp1
+
+* ---------------------------------------------------------------------------
+* Auxiliary pair, 1 unit a side
+* ---------------------------------------------------------------------------
+* Drains are crossed, so the auxiliary current subtracts at the folding nodes.
+xmap  FN INP SA SA sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ primary unit at the same current, so the same |Vov|
+xman  FP INN SA SA sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xmap
+
+* ---------------------------------------------------------------------------
+* Tail units, 1 uA each
+* ---------------------------------------------------------------------------
+xmbias ISNK ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit as a diode, 1 uA from ISNK
+xmtp1  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ vdsat 0.1 V, saturated at 0.15 V
+xmtp2  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmtp3  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmtp4  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmtp5  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmtp6  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmtp7  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmtp8  SP   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit
+xmta   SA   ISNK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ one unit for the auxiliary pair
+
+* ---------------------------------------------------------------------------
+* Folding sinks
+* ---------------------------------------------------------------------------
+xmsrc  ISRC ISRC SRCS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/11 of a sink
+xrsrc  SRCS VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=349  $ 11 times a sink resistor
+xmskp  FP   ISRC SKP  VSS sky130_fd_pr__nfet_01v8 w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58  $ 1760 um2 keeps flicker under the resistor noise
+xmskn  FN   ISRC SKN  VSS sky130_fd_pr__nfet_01v8 w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58  $ as xmskp
+xrskp  SKP  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ 32 kOhm, 0.35 V at 11 uA
+xrskn  SKN  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ as xrskp
+
+* ---------------------------------------------------------------------------
+* Cascodes and their bias
+* ---------------------------------------------------------------------------
+* FP feeds OUTN and FN feeds OUTP, so extra current into FP pulls the
+* differential output down.
+xmcp   OUTN VCAS FP   VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ L=8 for output resistance
+xmcn   OUTP VCAS FN   VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as xmcp
+xmcasm VCAS ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the replica
+xmcasr VCAS VCAS CASS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=8 ad=1.83 as=1.83 pd=13.18 ps=13.18  $ cascode at 1/6.35 the width
+xrcas  CASS VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=650  $ 650 kOhm sets the folding nodes near 0.65 V
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+* Each side sits in its own well tied to its source, which keeps the load
+* gates above 0.3 V at ss_cold, where CMO can still reach them. The kit's
+* pfet_01v8 gives twice the output resistance at L=3.5 as at L=5 to 12, so
+* keep the loads below the 4 um bin edge.
+xmlp1  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ weak inversion, in the lower model bin
+xmlp2  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmlp3  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmlp4  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmlp5  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmlp6  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmlp7  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmlp8  OUTP CMI LDP LDP sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ finger
+xmln1  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln2  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln3  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln4  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln5  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln6  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln7  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xmln8  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
+xrlp   VDD  LDP VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ 32 kOhm, 0.2 V at 6.4 uA
+xrln   VDD  LDN VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ as xrlp
+
+* ---------------------------------------------------------------------------
+* Integrating capacitor
+* ---------------------------------------------------------------------------
+xc1a   OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF half of C1
+xc1b   OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ other half, plates swapped
+
+* ---------------------------------------------------------------------------
+* Common-mode feedback
+* ---------------------------------------------------------------------------
+* Reference leg
+xmrefm VREF ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the reference
+xrref  VREF VBC  VSS sky130_fd_pr__res_high_po w=0.35 l=410  $ 410 kOhm above the diode
+xmrefd VBC  VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for the sense tails
+
+* Difference-difference sense pairs
+xmta1  DA   VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA sense tail
+xmtb1  DB   VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmta1
+xmsa1  CMX  OUTP DA   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow for a 0.3 V linear range
+xmsa2  CMY  VREF DA   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmsa1
+xmsb1  CMX  OUTN DB   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmsa1
+xmsb2  CMY  VREF DB   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmsa1
+
+* Push-pull output
+xmcmx  CMX  CMX  VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense diode
+xmcmy  CMY  CMY  VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ reference diode
+xmcmo  CMO  CMX  VDD  VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ half-width mirror, 0.5 uA
+xmcmz  CMZ  CMY  VDD  VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ half-width mirror, 0.5 uA
+xmnz   CMZ  CMZ  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS diode of the lower mirror
+xmno   CMO  CMZ  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls CMO down
+
+* C1 is floating and leaves the outputs with almost no common-mode
+* capacitance, so Miller capacitors to CMO split the two common-mode poles.
+xccp   OUTP CMO sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF Miller capacitor
+xccn   OUTN CMO sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ as xccp
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+Cw_INP  INP  VSS 10f
+Cw_INN  INN  VSS 10f
+Cw_DIVP DIVP VSS 8f
+Cw_DIVN DIVN VSS 8f
+Cw_DIVM DIVM VSS 3f
+Cw_SP   SP   VSS 10f
+Cw_SA   SA   VSS 3f
+Cw_FP   FP   VSS 10f
+Cw_FN   FN   VSS 10f
+Cw_OUTP OUTP VSS 10f
+Cw_OUTN OUTN VSS 10f
+Cw_ISNK ISNK VSS 15f
+Cw_ISRC ISRC VSS 5f
+Cw_SRCS SRCS VSS 2f
+Cw_SKP  SKP  VSS 2f
+Cw_SKN  SKN  VSS 2f
+Cw_VCAS VCAS VSS 5f
+Cw_CASS CASS VSS 2f
+Cw_LDP  LDP  VSS 2f
+Cw_LDN  LDN  VSS 2f
+Cw_CMI  CMI  VSS 5f
+Cw_CMO  CMO  VSS 5f
+Cw_CMX  CMX  VSS 2f
+Cw_CMY  CMY  VSS 2f
+Cw_CMZ  CMZ  VSS 2f
+Cw_VREF VREF VSS 3f
+Cw_VBC  VBC  VSS 3f
+Cw_DA   DA   VSS 2f
+Cw_DB   DB   VSS 2f
+
+.ends figlin_int1

@@ -14,7 +14,7 @@ CORNER  ?= tt
 # ---------------------------------------------------------------------------
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps --no-build-isolation -e .
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
 
 # ---------------------------------------------------------------------------
 # Main job: the whole modulator at tt with a -12 dBFS sine

@@ -131,8 +131,8 @@ let pre14  = edge14 - 20e-9
 let pre16  = edge16 - 20e-9
 let post14 = edge14 + 50e-9
 let post16 = edge16 + 50e-9
-let end14  = edge14 + 1.9e-6
-let end16  = edge16 + 1.9e-6
+let end14  = edge14 + 3.5e-6
+let end16  = edge16 + 3.5e-6
 
 * +1 mV read after -300 mV
 meas tran tclk14  when v(clk)=$&half      rise=1 from=$&pre14  to=$&post14

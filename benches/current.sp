@@ -21,6 +21,10 @@ Vpd   pd    0 PWL(0 {vdd} {trel} {vdd} {trel + 5n} 0)
 Xfix vdd 0 sp sn vrefp vrefn clk pd bs figlin_fixture
 
 .control
+* Logic nodes of a few fF hold less charge than the default chgtol, so the
+* time step would not follow their edges and latches could settle in the
+* wrong state over a long step.
+option chgtol=1e-16
 save v(bs) i(vdd) i(vrefp) i(vrefn)
 tran 20n 345u 0 50n
 

@@ -22,17 +22,21 @@ Vpd   pd    0 PWL(0 {vdd} {trel} {vdd} {trel + 5n} 0)
 Xfix vdd 0 sp sn vrefp vrefn clk pd bs figlin_fixture
 
 .control
+* Logic nodes of a few fF hold less charge than the default chgtol, so the
+* time step would not follow their edges and latches could settle in the
+* wrong state over a long step.
+option chgtol=1e-16
 set wr_singlescale
-save v(clk) v(pd) v(bs) v(xfix.xdut.v1p) v(xfix.xdut.v1n) v(xfix.xdut.v2p) v(xfix.xdut.v2n)
+save v(clk) v(pd) v(bs) v(xfix.xdut.v1p) v(xfix.xdut.v1n) v(xfix.xdut.v2p) v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp) v(xfix.xdut.xint1.ldn)
 
 * positive half scale
 tran 20n 1.12m 0 50n
-wrdata wakeup_pos.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n)
+wrdata wakeup_pos.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp)-v(xfix.xdut.v1p) v(xfix.xdut.xint1.ldn)-v(xfix.xdut.v1n)
 
 * negative half scale
 alter vsp dc = 0.05
 alter vsn dc = 0.15
 tran 20n 1.12m 0 50n
-wrdata wakeup_neg.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n)
+wrdata wakeup_neg.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp)-v(xfix.xdut.v1p) v(xfix.xdut.xint1.ldn)-v(xfix.xdut.v1n)
 .endc
 .end

@@ -17,15 +17,17 @@ HALF_SCALE = {"pos": 0.5, "neg": -0.5}
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settle, density, swing1, swing2 = {}, {}, [], []
+    settle, density, swing1, swing2, headroom = {}, {}, [], [], []
     for name, share in HALF_SCALE.items():
-        time, clock, power_down, bitstream, int1, int2 = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 6)
+        columns = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 8)
+        time, clock, power_down, bitstream, int1, int2, load_p, load_n = columns
         bits, release = bits_after_release(time, clock, power_down, bitstream, vdd, FIRST_WINDOW_S, 2 * WINDOW_BITS)
         settle[name] = settle_error_pct(bits, 0, WINDOW_BITS)
         density[name] = density_error_pct(bits, 0, 2 * WINDOW_BITS, share)
         awake = time >= release + FIRST_WINDOW_S
         swing1.append(np.abs(int1[awake]).max())
         swing2.append(np.abs(int2[awake]).max())
+        headroom.append(min(load_p[awake].min(), load_n[awake].min()))
         print(f"settle_{name}_pct = {settle[name]:.4f}")
         print(f"density_{name}_pct = {density[name]:.4f}")
         print(f"mean_{name} = {bits.mean():.5f}")
@@ -34,6 +36,7 @@ def main():
     print(f"density_error_pct = {worst(density.values()):.4f}")
     print(f"int1_swing_v = {max(swing1):.4f}")
     print(f"int2_swing_v = {max(swing2):.4f}")
+    print(f"int1_load_vds_v = {min(headroom):.4f}")
 
 
 if __name__ == "__main__":

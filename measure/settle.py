@@ -65,8 +65,9 @@ def crossings(time, voltage, threshold, rising=True):
 def bits_after_release(time, clock, power_down, bitstream, vdd, start, count):
     """The `count` bits decided on the clock edges from `start` after power-down release.
 
-    Each bit is read half a clock period after its edge, where the retimed
-    output has long settled and the next decision has not yet reached it.
+    The retimed bit changes on the falling clock edge, half a period after
+    its decision, so each bit is read three quarters of a period after its
+    edge, well away from both clock edges.
     """
     threshold = 0.5 * vdd
     releases = crossings(time, power_down, threshold, rising=False)
@@ -77,4 +78,4 @@ def bits_after_release(time, clock, power_down, bitstream, vdd, start, count):
     if edges.size < count + 1:
         raise RecordError(f"{edges.size} clock edges after {start} s, {count + 1} needed")
     period = float(np.median(np.diff(edges)))
-    return sample_bits(time, bitstream, edges[:count], 0.5 * period, threshold), releases[0]
+    return sample_bits(time, bitstream, edges[:count], 0.75 * period, threshold), releases[0]

@@ -43,9 +43,13 @@ XSN3  ISRC2 PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=1  l=0.5 ad=0.29  as=0.29 
 * ---------------------------------------------------------------------------
 * su is pulled up weakly while the core is off, and XUN3 then drags pg
 * down. Once the core runs, XUN1 holds su near VSS. Power-down holds su low,
-* so without XUN3 the core stays at zero current after release.
-XUP1  su1   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak pull-up, tens of nA
-XUP2  su    PD    su1   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ stacked with XUP1
+* so without XUN3 the core stays at zero current after release. The pull-up
+* is four devices at L = 10 because 0.42/20 fails the BSIM4 parameter check
+* (Pclm negative) at ss.
+XUP1  su1   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak pull-up, 0.3 uA at tt
+XUP2  su2   PD    su1   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ stacked with XUP1
+XUP3  su3   PD    su2   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ stacked with XUP1
+XUP4  su    PD    su3   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ stacked with XUP1
 XUN1  su    ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ core copy, overrides the pull-up
 XUN2  su    PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=1  l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ switch
 XUN3  pg    su    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12  as=0.12  pd=1.42   ps=1.42   $ kick, a few uA at most
@@ -61,13 +65,13 @@ XOP2  ISRC2 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=8  l=4   ad=2.32  as=2.32 
 * ---------------------------------------------------------------------------
 * Line boost at release
 * ---------------------------------------------------------------------------
-* For about 4 us after release the ISNK lines carry about 3.6 times the core
-* current and ISRC1 about 2.7 times, because the integrator mirrors hang tens
-* of pF on these lines. ISRC1 is kept low because the int1 diode there is
-* degenerated. A larger boost drives it far above its final level, and it
-* then recovers with a time constant near 12 us. ISRC2 gets no boost. Its
-* load is about 1 pF, and a boost would pull the int2 common-mode reference
-* to VDD.
+* For about 4 us after release the ISNK lines carry 3 to 3.8 times their
+* final current and ISRC1 about 2.5 times, because the integrator mirrors
+* hang tens of pF on these lines. ISRC1 is kept low because the int1 diode
+* there is degenerated. A larger boost drives it far above its final level,
+* from where it recovers slowly through the degeneration. ISRC2 gets no
+* boost. Its load is about 1 pF, and a boost would pull the int2 common-mode
+* reference to VDD.
 
 * release timer, no static current in either state
 XRT1  PDB   rt1   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ 5 x 220 um with XCT gives 4 us
@@ -98,7 +102,7 @@ XBM2  bn2   ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=5  l=1   ad=1.45  as=1.45 
 
 * source boost on ISRC1
 XBP1  ISRC1 beb   bp1   VDD sky130_fd_pr__pfet_01v8 w=8  l=0.5 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ switch, small drop at 5 uA
-XBM3  bp1   pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1  ad=0.44  as=0.44  pd=3.58   ps=3.58   $ short L keeps pg light
+XBM3  bp1   pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1  ad=0.35  as=0.35  pd=2.98   ps=2.98   $ short L keeps pg light
 
 * ---------------------------------------------------------------------------
 * Wire loads
@@ -109,6 +113,8 @@ Cw_nr    nr    VSS 2f
 Cw_nr1   nr1   VSS 2f
 Cw_su    su    VSS 2f
 Cw_su1   su1   VSS 1f
+Cw_su2   su2   VSS 1f
+Cw_su3   su3   VSS 1f
 Cw_rt1   rt1   VSS 2f
 Cw_rt2   rt2   VSS 2f
 Cw_rt3   rt3   VSS 2f

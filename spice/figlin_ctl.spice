@@ -35,25 +35,13 @@ XMb3p  CLKC CK2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.97 as=0.97
 XMb3n  CLKC CK2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ tail, precharge gates and wire
 
 * ---------------------------------------------------------------------------
-* Delayed clock
+* Retiming clock
 * ---------------------------------------------------------------------------
-* RC driver on CK2, which keeps the delay line off CLKC
-XMr1p  CKR  CK2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives 1 MOhm only
-XMr1n  CKR  CK2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ drives 1 MOhm only
-
-* RC line
-XRd    CKR  DLY  VSS       sky130_fd_pr__res_high_po w=0.35 l=1000                                 $ 1 MOhm
-XCd    DLY  VSS            sky130_fd_pr__cap_mim_m3_1 w=16 l=16.5                                  $ 0.53 pF, 300 ns at tt
-
-* The RC ramp takes hundreds of ns to cross the threshold, so the first
-* stage has 4 um channels to hold its crowbar current to about 1 uA.
-XMs1p  DLB  DLY  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=4    ad=0.24 as=0.24 pd=2.26 ps=2.26  $ limits crowbar
-XMs1n  DLB  DLY  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ limits crowbar
-
-* NOR with PDI, so CLKD falls as soon as power-down is asserted
-XMn1p  DLN  DLB  DLM  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ doubled for the stack
-XMn2p  DLM  PDI  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ doubled for the stack
-XMn1n  DLN  DLB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+* CLKD rises on the falling edge of CLK, half a period after the decision,
+* so the DAC edge is set by the clock alone at every corner.
+XMn1p  DLM  CK1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ doubled for the stack
+XMn2p  DLN  PDI  DLM  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ doubled for the stack
+XMn1n  DLN  CK1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 XMn2n  DLN  PDI  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 
 * CLKD buffer
@@ -70,9 +58,6 @@ Cw_CKN   CKN   VSS  1f
 Cw_CKS   CKS   VSS  0.5f
 Cw_CK1   CK1   VSS  1f
 Cw_CK2   CK2   VSS  2f
-Cw_CKR   CKR   VSS  1f
-Cw_DLY   DLY   VSS  2f
-Cw_DLB   DLB   VSS  1f
 Cw_DLM   DLM   VSS  0.5f
 Cw_DLN   DLN   VSS  1f
 Cw_DL1   DL1   VSS  1f

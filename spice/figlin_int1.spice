@@ -131,6 +131,17 @@ xmcmz  CMZ  CMY  VDD  VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10
 xmnz   CMZ  CMZ  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NMOS diode of the lower mirror
 xmno   CMO  CMZ  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls CMO down
 
+* Release pull-down
+* In power-down CMI floats near VDD, and after release the 1 uA CMO stage
+* alone needs 15 us or more to bring the load gates down while the outputs
+* sit near VSS. WAKE rises only while both outputs are below 0.5 to 0.6 V,
+* and xmwd then pulls CMI down until the loads catch up. In operation at
+* least one output is above 1 V, so WAKE is held at VSS.
+xmwk   WAKE ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/20 of a tail unit, tens of nA
+xmwp   WAKE OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ either output high holds WAKE low
+xmwn   WAKE OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmwp
+xmwd   CMI  WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 11 to 16 uA, slews the load gates in about 1 us
+
 * C1 is floating and leaves the outputs with almost no common-mode
 * capacitance, so Miller capacitors to CMO split the two common-mode poles.
 xccp   OUTP CMO sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF Miller capacitor
@@ -168,5 +179,6 @@ Cw_VREF VREF VSS 3f
 Cw_VBC  VBC  VSS 3f
 Cw_DA   DA   VSS 2f
 Cw_DB   DB   VSS 2f
+Cw_WAKE WAKE VSS 2f
 
 .ends figlin_int1

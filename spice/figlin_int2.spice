@@ -40,10 +40,10 @@ XK2   OUTN  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29 
 * ---------------------------------------------------------------------------
 * Integrating capacitor and zero
 * ---------------------------------------------------------------------------
-XRZ1  OUTP  rz1   VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ 4 x 130 um, about 520 kOhm
-XRZ2  rz1   za    VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ segment
-XRZ3  zb    rz3   VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ segment
-XRZ4  rz3   OUTN  VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ segment
+XRZ1  OUTP  rz1   VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ 4 x 175 um, about 700 kOhm
+XRZ2  rz1   za    VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ segment
+XRZ3  zb    rz3   VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ segment
+XRZ4  rz3   OUTN  VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ segment
 
 * C2, antiparallel halves of 7.5 pF
 XC2a  za    zb              sky130_fd_pr__cap_mim_m3_1 w=30 l=31                                     $ 8 units, 15 pF

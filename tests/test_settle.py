@@ -85,15 +85,15 @@ def test_crossings_interpolate():
     assert crossings([0.0, 1.0], [2.0, 0.0], 0.5, rising=True).size == 0
 
 
-def synthetic_run(pattern, release=10e-6, period=4e-6, vdd=1.8, steps=40):
+def synthetic_run(pattern, release=10e-6, period=4e-6, vdd=1.8, steps=40, delay=0.5):
     # clock rising at release + period/4 + k*period; the bit of edge k
-    # appears 300 ns later and holds until the next decision
+    # appears `delay` periods later and holds for one period
     edges = release + period / 4 + period * np.arange(len(pattern) + 2)
     time = np.arange(0.0, edges[-1], period / steps)
     clock = np.where(((time - edges[0]) % period) < period / 2, vdd, 0.0)
     clock[time < edges[0]] = 0.0
     power_down = np.where(time < release, vdd, 0.0)
-    index = np.floor((time - edges[0] - 300e-9) / period).astype(int)
+    index = np.floor((time - edges[0] - delay * period) / period).astype(int)
     valid = (index >= 0) & (index < len(pattern))
     bitstream = np.zeros_like(time)
     bitstream[valid] = vdd * np.asarray(pattern, dtype=float)[index[valid]]
@@ -108,6 +108,18 @@ def test_bits_after_release_keep_order_and_start():
     assert list(bits) == pattern[:32]
     later, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 8.5e-6, 16)
     assert list(later) == pattern[2:18]
+
+
+def test_bits_read_after_the_falling_edge():
+    pattern = [0, 1, 1, 0, 1, 0, 0, 0] * 8
+    for delay in (0.45, 0.5, 0.55, 0.7):
+        time, clock, power_down, bitstream = synthetic_run(pattern, delay=delay)
+        bits, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
+        assert list(bits) == pattern[:32]
+    # a bit that changes after the read instant is read one clock late
+    time, clock, power_down, bitstream = synthetic_run(pattern, delay=0.8)
+    bits, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
+    assert list(bits[1:]) == pattern[:31]
 
 
 def test_bits_after_release_need_one_release_and_enough_edges():

@@ -21,8 +21,10 @@ wire loads. The whole modulator converts in ngspice at transistor level.
 ## 1. Block diagram
 
 The loop is shown below. The StrongARM decides on the rising clock edge, the
-SR latch holds the decision, and a flip-flop clocked about 300 ns later passes
-it to the resistor DAC, so the DAC edge does not depend on the decision time.
+SR latch holds the decision, and a flip-flop clocked by the falling clock edge
+passes it to the resistor DAC half a period later, so the DAC edge does not
+depend on the decision time. The zero of int2 (tau_z = Rz C2, about 2.7
+clock periods) keeps the loop stable with that delay.
 
 ```
  INP --10k--+--[R-2R-R]--> primary pair, 8 units --+                 v1               v2
@@ -30,7 +32,7 @@ it to the resistor DAC, so the DAC edge does not depend on the decision time.
  INN --10k--+---------------> aux pair, 1 unit ----+    nodes  (int1)        (int2)             (cmp)               |
                                                           ^                                                         |
                                                           +--------------- resistor DAC (dac) <---------------------+
- bias: beta multiplier, start-up, PD gating, boosted release     ctl: PD buffer, clock gate, delayed clock
+ bias: beta multiplier, start-up, PD gating, boosted release     ctl: PD buffer, clock gate, flip-flop clock
 ```
 
 ## 2. Results
@@ -55,7 +57,7 @@ The top level `figlin` (spice/figlin.spice) has the ports below.
 | VREFP, VREFN | input | 1.2 V and 0.2 V | DAC references |
 | CLK | input | VDD logic, 256 kHz, 50% duty | sampling clock |
 | PD | input | VDD logic, high for power-down | power-down |
-| BS | output | VDD logic | bitstream, 1 for a positive input, low in power-down, changes about 300 ns after each rising CLK edge |
+| BS | output | VDD logic | bitstream, 1 for a positive input, low in power-down, changes on the falling CLK edge after the decision |
 
 ## 4. Blocks
 
@@ -64,11 +66,11 @@ Each leaf block is one file in `spice/`, listed below.
 | Cell | Contents |
 |---|---|
 | figlin_int1 | R-2R-R divider, primary and auxiliary PMOS pairs from identical 10/20 units (8 and 1 per side) with their wells on their common sources, unit tail sources, degenerated folding sinks, cascodes, degenerated PMOS loads, C1 of 40 pF as antiparallel MIM halves, common-mode feedback |
-| figlin_int2 | degenerated NMOS pair with two tails, PMOS loads, C2 of 15 pF in series with Rz of 520 kΩ, common-mode feedback |
+| figlin_int2 | degenerated NMOS pair with two tails, PMOS loads, C2 of 15 pF in series with Rz of 700 kΩ, common-mode feedback |
 | figlin_cmp | StrongARM comparator, SR latch forced low by PD, retiming flip-flop, output buffer |
 | figlin_dac | two res_high_po resistors switched between VREFP and VREFN, parked at VREFN in power-down |
 | figlin_bias | beta multiplier with start-up and PD gating, mirrors for both integrators, boosted bias lines at release |
-| figlin_ctl | PD buffer, clock gate, delayed flip-flop clock |
+| figlin_ctl | PD buffer, clock gate, inverted flip-flop clock |
 
 ## 5. Use
 

@@ -184,3 +184,17 @@ was made. The bench and corner that showed it are named.
    transition, and the wake-up bench read densities of 0.85 and 0.39 for
    inputs of plus and minus half scale. Bits are now read three quarters
    of a period after their edge.
+
+4.5 SNDR of 37.6 dB with a white in-band floor (open)
+   With the falling-edge clock and chgtol=1e-16 the 8192-clock sine run at
+   tt gives 37.6 dB. The in-band spectrum of the bitstream is flat at about
+   -61 dB per bin from 60 Hz to 4 kHz and rises above that, so an error
+   that the loop does not shape enters at its input or at int1. In that
+   run 98.6% of the bits agree with the sign of int2's output at their
+   clock edge, and 3004 of 3012 bitstream edges fall between 1952.7 and
+   1955.7 ns after the clock edge (the other 8 are four glitches of about
+   2 ns at the rising edge). Neither explains a floor at this level. The
+   cause is not found yet. Numerical error of the transient at the default
+   reltol, which would add about 1 mV to int1 at each step, is the
+   suspicion, and a run at reltol=1e-4 is the next step.
+

@@ -193,8 +193,12 @@ was made. The bench and corner that showed it are named.
    run 98.6% of the bits agree with the sign of int2's output at their
    clock edge, and 3004 of 3012 bitstream edges fall between 1952.7 and
    1955.7 ns after the clock edge (the other 8 are four glitches of about
-   2 ns at the rising edge). Neither explains a floor at this level. The
-   cause is not found yet. Numerical error of the transient at the default
-   reltol, which would add about 1 mV to int1 at each step, is the
-   suspicion, and a run at reltol=1e-4 is the next step.
-
+   2 ns at the rising edge). Neither explains a floor at this level.
+   The floor is numerical. Two 2048-clock runs of the same deck, at the
+   default reltol and at reltol=1e-4, give in-band floors of -54 dB and
+   -89 dB per bin from 0.5 to 1 kHz, and SNDR estimates over those bins of
+   37.5 dB and 72.2 dB. The tighter run took 3.4 times as many time points,
+   so the 8192-clock record would take about two hours of one core, past
+   the bench's 60-minute allowance. A tolerance and step setting that fits,
+   or a shorter record that keeps the 250 Hz tone coherent, is the next
+   step.

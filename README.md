@@ -44,7 +44,54 @@ commit. No layout is drawn yet, so no figure comes from an extracted layout,
 and the model is not built yet. Noise is a `.noise` estimate, because ngspice
 has no periodic noise analysis and its devices are silent in transient.
 
-RESULTS_TABLE
+The figures are those of the clean-clone CI run of commit fe00752 (`make test`,
+whole `signoff run signoff/figlin.toml`), at the corners each row names plus
+the project's crossing corner ss_cold_lowrc (ss, 1.7 V, 0 C, low resistors and
+capacitors). Worst means the worst over corners and, for HD3, over 10
+fixed-seed mismatch samples at each corner.
+
+| Figure | Limit | Value | Worst corner | Source | State |
+|---|---|---|---|---|---|
+| HD3 of int1, 200 mVpp at 1 kHz (`hd3`) | ≤ -64 dBc | -77.5 dBc | ss_cold, sample 4 | schematic | met |
+| HD3 stretch (`hd3_stretch`) | ≤ -75 dBc | -77.5 dBc | ss_cold, sample 4 | schematic | met |
+| Cancellation benefit over a plain pair (`hd3_benefit`) | ≥ 18 dB | 28.7 dB | tt | schematic | met |
+| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.49 µVrms | ff_hot | schematic, .noise estimate | met |
+| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.49 µVrms | ff_hot | schematic, .noise estimate | missed (stretch) |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | tt | schematic | met |
+| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 11.6 µs | ss_cold_lowrc | schematic | met |
+| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.1 µA | tt | schematic | met |
+| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.3 nA | ff_hot | schematic | met |
+| SNDR, -12 dBFS at 250 Hz, 8192 clocks (`conversion_sine`) | ≥ 68 dB | 37.6 dB | tt | schematic | missed, pending |
+| DC density at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.95% | ss_cold | schematic | met |
+| int1 common-mode phase margin (`cmfb1_phase_margin`) | ≥ 45° | 71.8° | ss_cold | schematic | met |
+| int2 common-mode phase margin (`cmfb2_phase_margin`) | ≥ 45° | 86.5° | ff_hot | schematic | met |
+| Model SNDR (`sndr`) | ≥ 68 dB | not built | | model | pending |
+| Model against transistors (`model_agreement`) | ≤ 2% of FS | not built | | model | pending |
+| Decimator bench, reset, slack, routing (`decimator_*`) | 0 failures, 0 unknowns, ≥ 0 ns, 0 violations | not built | | logic | pending |
+| StrongARM decision at 1 mV (`cmp_decision`, project row) | ≤ 100 ns | 2.43 ns | ss_cold_lowrc | schematic | met |
+| DAC edge, 300 mV against 1 mV (`dac_edge_spread`, project row) | ≤ 1 ns | 0 ns | every corner | schematic | met |
+| Least int1 load \|VDS\| at half scale (`int1_headroom`, project row) | ≥ 0.1 V | 0.101 V | ss_cold_lowrc | schematic | met, 1 mV margin |
+
+Other figures that the benches print, from the same run, are listed below.
+
+| Figure | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|
+| int1 pair tail \|VDS\| (V) | 0.50 | 0.37 | 0.69 | 0.34 |
+| int1 DC gain (dB) | 53.0 | 53.0 | 52.6 | 51.0 |
+| int1 peak differential swing at half scale (V) | 0.29 | 0.21 | 0.46 | 0.46 |
+| int2 peak differential swing at half scale (V) | 0.44 | 0.32 | 0.70 | 0.67 |
+| BS in power-down (V) | 0.0 | 0.0 | 0.0 | 0.0 |
+
+No row comes from an extracted layout or from the model yet. The unmet
+and unbuilt items, with their reasons, stand in `signoff/pending`. The
+spectrum of the sine run is shown below (`doc/sine_spectrum.png`, made by
+`make sine` on this commit). Its in-band floor is flat near -61 dB per bin
+instead of falling with the noise transfer function. The floor is numerical
+error of the transient at ngspice's default reltol: a 2048-clock run at
+reltol=1e-4 lowers it by 35 dB (design notes, section 4.5), but the whole
+record at that tolerance does not yet fit the bench's time allowance.
+
+![Bitstream spectrum at tt](doc/sine_spectrum.png)
 
 ## 3. Ports
 
@@ -77,7 +124,7 @@ Each leaf block is one file in `spice/`, listed below.
 Two commands do all the set-up on a fresh machine. The first runs the main
 job, the whole modulator at tt with a -12 dBFS sine at 250 Hz over 8192
 clocks. It prints the SNDR and writes the spectrum to `doc/sine_spectrum.png`
-(about 35 minutes of one core).
+(about 40 minutes of one core).
 
     make sine
 

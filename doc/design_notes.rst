@@ -177,6 +177,11 @@ was made. The bench and corner that showed it are named.
    int1 swing. Rz was raised from 520 kOhm to 700 kOhm (tau_z of 2.7T at tt,
    2.1T to 3.4T over the resistor and capacitor corners). The edges now
    fall within 2 ns of the clock edge.
+   This change was made before chgtol (4.5) and reltol (4.6) were found to
+   matter, so part of what was blamed on the delay line may have been the
+   same numerical error. The 300 ns delay line has not been rerun with both
+   settings, and should be before the falling-edge clock and its 8 dB of
+   lost SQNR are kept.
 
 4.4 Bits read at their own transition
    With the retimed bit changing half a period after the clock, the post
@@ -185,7 +190,19 @@ was made. The bench and corner that showed it are named.
    inputs of plus and minus half scale. Bits are now read three quarters
    of a period after their edge.
 
-4.5 SNDR of 37.6 dB with a white in-band floor (open)
+4.5 SNDR of 17 dB with latches flipping at clock edges
+   The first sine run with the falling-edge clock gave 17.0 dB, with 6.7%
+   of the bits disagreeing with the sign of int2's output, some by tens of
+   mV. The SR latch and the flip-flop changed state in single steps of 1
+   to 14 ns in which none of their inputs moved, at the clock source's
+   breakpoints. Their node charges, a few fF at 1.8 V, lie below ngspice's
+   default chgtol of 1e-14 C, so the truncation-error control ignored them.
+   With chgtol=1e-16 in the whole-modulator decks a 1 ms run kept only two
+   disagreeing bits, at 0.7 and 2.2 mV, for 20% more CPU time. Gear
+   integration, a smaller xmu and a 20 ns maximum step each left gross
+   errors or cost more.
+
+4.6 SNDR of 37.6 dB with a white in-band floor (open)
    With the falling-edge clock and chgtol=1e-16 the 8192-clock sine run at
    tt gives 37.6 dB. The in-band spectrum of the bitstream is flat at about
    -61 dB per bin from 60 Hz to 4 kHz and rises above that, so an error

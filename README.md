@@ -84,11 +84,12 @@ Other figures that the benches print, from the same run, are listed below.
 
 No row comes from an extracted layout or from the model yet. The unmet
 and unbuilt items, with their reasons, stand in `signoff/pending`. The
-spectrum of the sine run is shown below (`doc/sine_spectrum.png`, made by
-`make sine` on this commit). Its in-band floor is flat near -61 dB per bin
+spectrum of the sine run is shown below (`doc/sine_spectrum.png`, drawn by
+`benches/sine_post.py --plot` from a `signoff sim signoff/figlin.toml sine
+--corner tt` run of the same circuits and decks, which gave the same 37.621 dB). Its in-band floor is flat near -61 dB per bin
 instead of falling with the noise transfer function. The floor is numerical
 error of the transient at ngspice's default reltol: a 2048-clock run at
-reltol=1e-4 lowers it by 35 dB (design notes, section 4.5), but the whole
+reltol=1e-4 lowers it by 35 dB (*Figlin design notes*, section 4.6), but the whole
 record at that tolerance does not yet fit the bench's time allowance.
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)

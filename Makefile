@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: setup sine test pytest signoff bench pending clean
+.PHONY: setup sine sine-long test pytest signoff bench pending clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -20,8 +20,13 @@ setup:
 # Main job: the whole modulator at tt with a -12 dBFS sine
 # ---------------------------------------------------------------------------
 sine: setup
-	signoff sim signoff/figlin.toml sine --corner tt
-	$(PYTHON) benches/sine_post.py build/signoff/figlin.sim.sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
+	signoff sim signoff/figlin.toml sine --corner tt --out build/sine
+	$(PYTHON) benches/sine_post.py build/sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
+
+# The same sine over 8192 clocks, about two hours of one core
+sine-long: setup
+	signoff sim signoff/figlin.toml sine --corner tt --at clocks=8192 --out build/sine-long
+	$(PYTHON) benches/sine_post.py build/sine-long/spec/sine/tt_clocks_8192.0 --vdd 1.8 --clocks 8192 --plot doc/sine_long_spectrum.png
 
 # One bench at one corner while designing: make bench BENCH=hd3 CORNER=tt
 bench: setup

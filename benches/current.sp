@@ -5,6 +5,7 @@
 * ---------------------------------------------------------------------------
 .include spice/figlin.spice
 .include benches/fixture.spice
+.include benches/whole_loop.spice
 
 .param tclk   = 3.90625u
 .param trel   = 60u
@@ -21,10 +22,6 @@ Vpd   pd    0 PWL(0 {vdd} {trel} {vdd} {trel + 5n} 0)
 Xfix vdd 0 sp sn vrefp vrefn clk pd bs figlin_fixture
 
 .control
-* Logic nodes of a few fF hold less charge than the default chgtol, so the
-* time step would not follow their edges and latches could settle in the
-* wrong state over a long step.
-option chgtol=1e-16
 save v(bs) i(vdd) i(vrefp) i(vrefn)
 tran 20n 345u 0 50n
 

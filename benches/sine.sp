@@ -1,10 +1,11 @@
 * Figlin conversion of a -12 dBFS sine at 250 Hz
 
 * ---------------------------------------------------------------------------
-* sine.sp : 8192-clock transistor record of the whole modulator
+* sine.sp : transistor record of the whole modulator
 * ---------------------------------------------------------------------------
 .include spice/figlin.spice
 .include benches/fixture.spice
+.include benches/whole_loop.spice
 
 .param tclk   = 3.90625u
 .param trel   = 5u
@@ -12,6 +13,10 @@
 * -12 dBFS of 200 mV peak differential, half on each side
 .param vpeak  = 25.119m
 .param ftone  = 250
+* 2048 clocks hold two tone periods; make sine-long sets 8192
+.param clocks = 2048
+.param record = {clocks}
+.csparam tstop = {trel + 150u + (record + 2)*tclk}
 
 Vdd   vdd   0 {vdd}
 Vrefp vrefp 0 1.2
@@ -24,14 +29,10 @@ Vpd   pd    0 PWL(0 {vdd} {trel} {vdd} {trel + 5n} 0)
 Xfix vdd 0 sp sn vrefp vrefn clk pd bs figlin_fixture
 
 .control
-* Logic nodes of a few fF hold less charge than the default chgtol, so the
-* time step would not follow their edges and latches could settle in the
-* wrong state over a long step.
-option chgtol=1e-16
 set wr_singlescale
 save v(clk) v(pd) v(bs) v(xfix.xdut.v1p) v(xfix.xdut.v1n) v(xfix.xdut.v2p) v(xfix.xdut.v2n)
-* release, 150 us of wake-up, 8192 clocks and one spare
-tran 20n 32.16m 0 50n
+* release, 150 us of wake-up, the record and two spare clocks
+tran 20n $&tstop 0 50n
 wrdata sine.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n)
 .endc
 .end

@@ -5,6 +5,7 @@
 * ---------------------------------------------------------------------------
 .include spice/figlin.spice
 .include benches/fixture.spice
+.include benches/whole_loop.spice
 
 .param tclk   = 3.90625u
 .param trel   = 10u
@@ -22,10 +23,6 @@ Vpd   pd    0 PWL(0 {vdd} {trel} {vdd} {trel + 5n} 0)
 Xfix vdd 0 sp sn vrefp vrefn clk pd bs figlin_fixture
 
 .control
-* Logic nodes of a few fF hold less charge than the default chgtol, so the
-* time step would not follow their edges and latches could settle in the
-* wrong state over a long step.
-option chgtol=1e-16
 set wr_singlescale
 save v(clk) v(pd) v(bs) v(xfix.xdut.v1p) v(xfix.xdut.v1n) v(xfix.xdut.v2p) v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp) v(xfix.xdut.xint1.ldn)
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure.record import RecordError, read_columns, worst
-from measure.settle import bits_after_release, density_error_pct, settle_error_pct
+from measure.settle import bits_after_release, density_error_pct, settle_error_pct, wrong_decisions
 
 FIRST_WINDOW_S = 100e-6
 WINDOW_BITS = 128
@@ -17,17 +17,18 @@ HALF_SCALE = {"pos": 0.5, "neg": -0.5}
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settle, density, swing1, swing2, headroom = {}, {}, [], [], []
+    settle, density, swing1, swing2, headroom, wrong = {}, {}, [], [], [], 0
     for name, share in HALF_SCALE.items():
         columns = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 8)
         time, clock, power_down, bitstream, int1, int2, load_p, load_n = columns
-        bits, release = bits_after_release(time, clock, power_down, bitstream, vdd, FIRST_WINDOW_S, 2 * WINDOW_BITS)
+        bits, edges, release = bits_after_release(time, clock, power_down, bitstream, vdd, FIRST_WINDOW_S, 2 * WINDOW_BITS)
         settle[name] = settle_error_pct(bits, 0, WINDOW_BITS)
         density[name] = density_error_pct(bits, 0, 2 * WINDOW_BITS, share)
         awake = time >= release + FIRST_WINDOW_S
         swing1.append(np.abs(int1[awake]).max())
         swing2.append(np.abs(int2[awake]).max())
         headroom.append(min(load_p[awake].min(), load_n[awake].min()))
+        wrong += wrong_decisions(time, int2, edges, bits)
         print(f"settle_{name}_pct = {settle[name]:.4f}")
         print(f"density_{name}_pct = {density[name]:.4f}")
         print(f"mean_{name} = {bits.mean():.5f}")
@@ -37,6 +38,7 @@ def main():
     print(f"int1_swing_v = {max(swing1):.4f}")
     print(f"int2_swing_v = {max(swing2):.4f}")
     print(f"int1_load_vds_v = {min(headroom):.4f}")
+    print(f"wrong_decisions = {wrong}")
 
 
 if __name__ == "__main__":

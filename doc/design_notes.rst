@@ -131,9 +131,10 @@ was made. The bench and corner that showed it are named.
 3.4 Wrong sign at default tolerances
    At ngspice's default tolerances the comparator bench stepped over the
    regeneration and returned the wrong sign for 1 mV. The comparator bench
-   sets trtol=1 and reltol=1e-5. The whole-loop benches keep the defaults,
-   because those settings cost ten times the CPU time, and a wrong decision
-   near zero input is shaped by the loop like quantisation noise.
+   sets trtol=1 and reltol=1e-5. Those settings cost ten times the CPU
+   time in the whole-loop benches, which first kept the defaults on the
+   argument that a wrong decision near zero input is shaped by the loop
+   like quantisation noise. That argument failed (4.6).
 
 3.5 Delayed clock too early
    The slow-ramp inverter switches below VDD/2, so CLKD rose 239 ns after
@@ -202,20 +203,28 @@ was made. The bench and corner that showed it are named.
    integration, a smaller xmu and a 20 ns maximum step each left gross
    errors or cost more.
 
-4.6 SNDR of 37.6 dB with a white in-band floor (open)
+
+4.6 SNDR of 37.6 dB with a white in-band floor
    With the falling-edge clock and chgtol=1e-16 the 8192-clock sine run at
-   tt gives 37.6 dB. The in-band spectrum of the bitstream is flat at about
-   -61 dB per bin from 60 Hz to 4 kHz and rises above that, so an error
-   that the loop does not shape enters at its input or at int1. In that
-   run 98.6% of the bits agree with the sign of int2's output at their
-   clock edge, and 3004 of 3012 bitstream edges fall between 1952.7 and
-   1955.7 ns after the clock edge (the other 8 are four glitches of about
-   2 ns at the rising edge). Neither explains a floor at this level.
-   The floor is numerical. Two 2048-clock runs of the same deck, at the
-   default reltol and at reltol=1e-4, give in-band floors of -54 dB and
-   -89 dB per bin from 0.5 to 1 kHz, and SNDR estimates over those bins of
-   37.5 dB and 72.2 dB. The tighter run took 3.4 times as many time points,
-   so the 8192-clock record would take about two hours of one core, past
-   the bench's 60-minute allowance. A tolerance and step setting that fits,
-   or a shorter record that keeps the 250 Hz tone coherent, is the next
-   step.
+   tt gave 37.6 dB. Its in-band spectrum was flat at about -61 dB per bin,
+   and about 1% of its bits went against the sign of int2's output at their
+   clock edge, some at 20 mV. The cause was ngspice's truncation-error
+   control at its default trtol of 7. Between decisions it let the
+   integrator nodes take steps whose error is large against the few
+   millivolts that a decision turns on. Tighter vntol and abstol left the
+   floor in place and Gear integration made it worse, while trtol=3 removed
+   both the floor and the wrong decisions for about twice the CPU time (the
+   tolerance runs of the design review of the first transistor loop).
+   The whole-loop decks (sine, wakeup and current) now include
+   ``benches/whole_loop.spice``, which sets chgtol=1e-16 and trtol=3. The
+   sine and wakeup posts print ``wrong_decisions``, the bits against the
+   sign of the comparator's input where it exceeds 5 mV at their clock
+   edge, and two project rows hold it at 0.
+   At trtol=3 the 8192-clock record needs about 100 minutes of one core,
+   so the sine row runs on 2048 clocks with the tone on bin 2, and the
+   8192-clock record is ``make sine-long``. On bin 2 the Hann window spreads
+   the tone into the bins of DC, so the SNDR measurement now fits and
+   subtracts the tone and the mean before it takes the spectrum. The run
+   ``signoff sim signoff/figlin.toml sine --corner tt`` gave 73.9 dB with no
+   wrong decision in 25 minutes, and the wakeup bench kept no wrong decision
+   at any of the four corners.

@@ -65,9 +65,10 @@ def crossings(time, voltage, threshold, rising=True):
 def bits_after_release(time, clock, power_down, bitstream, vdd, start, count):
     """The `count` bits decided on the clock edges from `start` after power-down release.
 
-    The retimed bit changes on the falling clock edge, half a period after
-    its decision, so each bit is read three quarters of a period after its
-    edge, well away from both clock edges.
+    Returns the bits, their clock edges and the release time. The retimed
+    bit changes on the falling clock edge, half a period after its decision,
+    so each bit is read three quarters of a period after its edge, well away
+    from both clock edges.
     """
     threshold = 0.5 * vdd
     releases = crossings(time, power_down, threshold, rising=False)
@@ -78,4 +79,28 @@ def bits_after_release(time, clock, power_down, bitstream, vdd, start, count):
     if edges.size < count + 1:
         raise RecordError(f"{edges.size} clock edges after {start} s, {count + 1} needed")
     period = float(np.median(np.diff(edges)))
-    return sample_bits(time, bitstream, edges[:count], 0.75 * period, threshold), releases[0]
+    edges = edges[:count]
+    return sample_bits(time, bitstream, edges, 0.75 * period, threshold), edges, releases[0]
+
+
+def wrong_decisions(time, comparator_input, edges, bits, margin=5e-3, offset=0.0):
+    """Bits against the sign of the comparator's input at their clock edge.
+
+    Only edges where the input, less the comparator's own offset, exceeds
+    `margin` count, because a smaller input may be decided either way.
+    """
+    time = as_samples(time, name="time")
+    comparator_input = as_samples(comparator_input, name="comparator input")
+    bits = as_samples(bits, name="bits", minimum=1)
+    edges = np.asarray(edges, dtype=float)
+    if time.size != comparator_input.size:
+        raise RecordError("time and comparator input differ in length")
+    if edges.shape != bits.shape:
+        raise RecordError(f"{edges.size} edges for {bits.size} bits")
+    if not np.all((bits == 0.0) | (bits == 1.0)):
+        raise RecordError("bits: values other than 0 and 1")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise RecordError("the clock edges fall outside the record")
+    level = np.interp(edges, time, comparator_input) - offset
+    clear = np.abs(level) > margin
+    return int(np.count_nonzero((bits[clear] == 1.0) != (level[clear] > 0.0)))

@@ -5,10 +5,8 @@ import numpy as np
 
 from measure.record import RecordError, as_samples
 
-# Hann window: the tone spreads over its bin and one each side, and the
-# same holds for DC
-SIGNAL_SPREAD = 1
-DC_BINS = 2
+# fewest in-band bins, DC left out
+LEAST_BAND_BINS = 4
 
 
 def bits_to_levels(bits):
@@ -19,32 +17,43 @@ def bits_to_levels(bits):
     return 2.0 * samples - 1.0
 
 
-def band_spectrum(levels, clock_hz, band_hz):
-    """Hann-windowed power spectrum up to the band edge, and its bin width."""
-    levels = as_samples(levels, minimum=16)
-    window = np.hanning(levels.size + 1)[:-1]
-    spectrum = np.fft.rfft((levels - levels.mean()) * window)
-    power = np.abs(spectrum) ** 2
-    bin_hz = clock_hz / levels.size
-    last = int(np.floor(band_hz / bin_hz))
-    if last < DC_BINS + 2 * SIGNAL_SPREAD + 2:
+def fit_tone(levels, tone_bin):
+    """Least-squares fit of a tone on `tone_bin` and a mean: the tone, and what is left."""
+    phase = 2.0 * np.pi * tone_bin * np.arange(levels.size) / levels.size
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(levels.size)])
+    coefficients = np.linalg.lstsq(basis, levels, rcond=None)[0]
+    tone = basis[:, :2] @ coefficients[:2]
+    return tone, levels - basis @ coefficients
+
+
+def band_power(residual, clock_hz, band_hz):
+    """Power of a record from the first bin to the band edge, from its Hann spectrum."""
+    window = np.hanning(residual.size + 1)[:-1]
+    spectrum = np.abs(np.fft.rfft(residual * window)) ** 2
+    last = int(np.floor(band_hz / (clock_hz / residual.size)))
+    if last < LEAST_BAND_BINS:
         raise RecordError(f"the record is too short to resolve a {band_hz} Hz band")
-    return power[: last + 1], bin_hz
+    # one-sided bins stand for both signs of frequency
+    return 2.0 * spectrum[1 : last + 1].sum() / (residual.size * np.sum(window**2)), last
 
 
 def sndr_db(levels, clock_hz, band_hz, tone_bin):
-    """In-band SNDR of a record whose tone sits exactly on `tone_bin`."""
-    power, _ = band_spectrum(levels, clock_hz, band_hz)
-    if int(tone_bin) != tone_bin or not DC_BINS + SIGNAL_SPREAD <= tone_bin < power.size - SIGNAL_SPREAD:
+    """In-band SNDR of a record whose tone sits exactly on `tone_bin`.
+
+    The tone and the mean are fitted and taken out before the spectrum, so
+    a tone on the second bin stays apart from DC. The fit also takes out
+    the noise at the tone's own frequency, two of the band's degrees of
+    freedom.
+    """
+    levels = as_samples(levels, minimum=16)
+    if int(tone_bin) != tone_bin or tone_bin < 1:
         raise RecordError(f"tone bin {tone_bin} is outside the band")
-    tone_bin = int(tone_bin)
-    signal_bins = slice(tone_bin - SIGNAL_SPREAD, tone_bin + SIGNAL_SPREAD + 1)
-    signal = power[signal_bins].sum()
-    rest = power.copy()
-    rest[:DC_BINS] = 0.0
-    rest[signal_bins] = 0.0
-    noise = rest.sum()
-    if signal == 0.0:
+    tone, residual = fit_tone(levels, int(tone_bin))
+    noise, last = band_power(residual, clock_hz, band_hz)
+    if tone_bin > last:
+        raise RecordError(f"tone bin {tone_bin} is outside the band")
+    signal = np.mean(tone**2)
+    if signal <= 1e-20:
         raise RecordError("no tone at the given bin")
     if noise <= 1e-20 * signal:
         raise RecordError("no noise in band: the record is not a modulator output")

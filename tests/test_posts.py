@@ -6,7 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from test_spectrum import second_order_modulator
+
+from measure.spectrum import bits_to_levels, sndr_db
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -25,3 +29,50 @@ def test_post_fails_with_a_clear_error(script, case):
     assert result.returncode != 0
     assert script.replace(".py", "") in result.stderr
     assert "=" not in result.stdout
+
+
+def write_sine_record(folder, bits, comparator_sign=1.0, period=1 / 256e3, release=5e-6, vdd=1.8, steps=8):
+    # one bit a clock from the first edge, a quarter period after release;
+    # the bit follows half a period after its edge and int2 holds 20 mV of
+    # the bit's sign around the edge
+    edges = release + period / 4 + period * np.arange(bits.size)
+    time = np.arange(0.0, edges[-1] + period, period / steps)
+    clock = np.where((time >= edges[0]) & (((time - edges[0]) % period) < period / 2), vdd, 0.0)
+    power_down = np.where(time < release, vdd, 0.0)
+    own = np.clip(np.floor((time - edges[0] + period / 2) / period).astype(int), 0, bits.size - 1)
+    shown = np.clip(np.floor((time - edges[0] - period / 2) / period).astype(int), 0, bits.size - 1)
+    bitstream = np.where(time >= edges[0] + period / 2, vdd * bits[shown], 0.0)
+    int2 = comparator_sign * 0.02 * (2 * bits[own] - 1)
+    int1 = 0.5 * int2
+    np.savetxt(folder / "sine.dat", np.column_stack([time, clock, power_down, bitstream, int1, int2]))
+
+
+def sine_bits(clocks):
+    bits = second_order_modulator(10 ** (-12 / 20), clocks * 250 // 256000, samples=clocks)
+    # the record starts on the first edge 150 us after release, edge 39
+    return np.concatenate([np.zeros(39), bits, np.zeros(2)])
+
+
+def test_sine_post_reads_the_record_it_is_given(tmp_path):
+    bits = sine_bits(2048)
+    write_sine_record(tmp_path, bits)
+    result = run_post("sine_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    expected = sndr_db(bits_to_levels(bits[39 : 39 + 2048]), 256e3, 1e3, 2)
+    assert float(figures["sndr_db"]) == pytest.approx(expected, abs=0.001)
+    assert int(figures["wrong_decisions"]) == 0
+
+
+def test_sine_post_counts_decisions_against_the_comparator(tmp_path):
+    write_sine_record(tmp_path, sine_bits(2048), comparator_sign=-1.0)
+    result = run_post("sine_post.py", tmp_path)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(figures["wrong_decisions"]) == 2048
+
+
+def test_sine_post_refuses_a_record_of_another_length(tmp_path):
+    write_sine_record(tmp_path, sine_bits(1024))
+    result = run_post("sine_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "clock edges" in result.stderr

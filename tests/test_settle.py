@@ -5,7 +5,15 @@ import numpy as np
 import pytest
 
 from measure.record import RecordError, worst
-from measure.settle import bits_after_release, crossings, density_error_pct, sample_bits, settle_error_pct, window_mean
+from measure.settle import (
+    bits_after_release,
+    crossings,
+    density_error_pct,
+    sample_bits,
+    settle_error_pct,
+    window_mean,
+    wrong_decisions,
+)
 
 
 def test_window_means():
@@ -103,10 +111,10 @@ def synthetic_run(pattern, release=10e-6, period=4e-6, vdd=1.8, steps=40, delay=
 def test_bits_after_release_keep_order_and_start():
     pattern = [1, 1, 0, 1, 0, 0, 0, 1] * 8
     time, clock, power_down, bitstream = synthetic_run(pattern)
-    bits, release = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
+    bits, _, release = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
     assert release == pytest.approx(10e-6, abs=1e-7)
     assert list(bits) == pattern[:32]
-    later, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 8.5e-6, 16)
+    later, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 8.5e-6, 16)
     assert list(later) == pattern[2:18]
 
 
@@ -114,11 +122,11 @@ def test_bits_read_after_the_falling_edge():
     pattern = [0, 1, 1, 0, 1, 0, 0, 0] * 8
     for delay in (0.45, 0.5, 0.55, 0.7):
         time, clock, power_down, bitstream = synthetic_run(pattern, delay=delay)
-        bits, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
+        bits, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
         assert list(bits) == pattern[:32]
     # a bit that changes after the read instant is read one clock late
     time, clock, power_down, bitstream = synthetic_run(pattern, delay=0.8)
-    bits, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
+    bits, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
     assert list(bits[1:]) == pattern[:31]
 
 
@@ -128,3 +136,53 @@ def test_bits_after_release_need_one_release_and_enough_edges():
         bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 64)
     with pytest.raises(RecordError):
         bits_after_release(time, clock, np.zeros_like(time), bitstream, 1.8, 0.0, 8)
+
+
+def test_bits_after_release_return_their_edges():
+    time, clock, power_down, bitstream = synthetic_run([1, 0] * 16)
+    _, edges, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 8)
+    assert edges == pytest.approx(11e-6 + 4e-6 * np.arange(8), abs=0.1e-6)
+
+
+def comparator_run(levels, period=4e-6):
+    # input held at each level for one period around its edge
+    edges = period * (1 + np.arange(len(levels)))
+    time = np.linspace(0.0, edges[-1] + period, 40 * (len(levels) + 2))
+    index = np.clip(np.round(time / period).astype(int) - 1, 0, len(levels) - 1)
+    return time, np.asarray(levels)[index], edges
+
+
+def test_wrong_decisions_count_only_clear_inputs():
+    levels = [0.02, -0.02, 0.007, -0.007, 0.003, -0.003, 0.1, -0.1]
+    time, comparator_input, edges = comparator_run(levels)
+    right = np.array([1, 0, 1, 0, 1, 0, 1, 0], dtype=float)
+    assert wrong_decisions(time, comparator_input, edges, right) == 0
+    # flipped at 20 mV, 7 mV and 3 mV: the last is inside the margin
+    flipped = np.array([0, 0, 0, 0, 0, 0, 1, 0], dtype=float)
+    assert wrong_decisions(time, comparator_input, edges, flipped) == 2
+    # a swapped sign makes every clear decision wrong
+    assert wrong_decisions(time, comparator_input, edges, 1.0 - right) == 6
+    # twice the margin leaves the 7 mV inputs out
+    assert wrong_decisions(time, comparator_input, edges, 1.0 - right, margin=10e-3) == 4
+
+
+@pytest.mark.parametrize("offset, expected", [(0.0, 1), (10e-3, 0), (-10e-3, 1), (20e-3, 0)])
+def test_wrong_decisions_subtract_the_offset(offset, expected):
+    # an 8 mV input decided low is wrong unless the comparator's offset explains it
+    time, comparator_input, edges = comparator_run([0.008])
+    assert wrong_decisions(time, comparator_input, edges, np.array([0.0]), offset=offset) == expected
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: wrong_decisions([0, 1, 2], [0, 0.1], [0.5], [1.0]),
+        lambda: wrong_decisions([0, 1, 2], [0, 0.1, 0.2], [0.5, 1.5], [1.0]),
+        lambda: wrong_decisions([0, 1, 2], [0, 0.1, 0.2], [0.5], [0.5]),
+        lambda: wrong_decisions([0, 1, 2], [0, 0.1, 0.2], [2.5], [1.0]),
+        lambda: wrong_decisions([0, 1, 2], [0, np.nan, 0.2], [0.5], [1.0]),
+    ],
+)
+def test_wrong_decisions_refuse_bad_records(call):
+    with pytest.raises(RecordError):
+        call()

@@ -18,10 +18,10 @@ def tones(*pairs):
     return sum(amplitude * np.sin(2 * np.pi * k * n / SAMPLES + 0.4 * k) for amplitude, k in pairs)
 
 
-def second_order_modulator(amplitude, bin_number):
+def second_order_modulator(amplitude, bin_number, samples=SAMPLES):
     # Boser-Wooley loop with gains 1/2, 1/2 and a sign quantiser
-    n = np.arange(SAMPLES + 256)
-    signal = amplitude * np.sin(2 * np.pi * bin_number * n / SAMPLES)
+    n = np.arange(samples + 256)
+    signal = amplitude * np.sin(2 * np.pi * bin_number * n / samples)
     first = second = 0.0
     bits = np.empty(n.size)
     for index, value in enumerate(signal):
@@ -49,7 +49,7 @@ def test_white_noise_level():
     generator = np.random.default_rng(7)
     amplitude, sigma, band = 0.25, 0.1, 16e3
     record = tones((amplitude, TONE_BIN)) + generator.normal(0.0, sigma, SAMPLES)
-    noise_bins = int(band / (CLOCK_HZ / SAMPLES)) + 1 - 2 - 3
+    noise_bins = int(band / (CLOCK_HZ / SAMPLES))
     expected = 10 * np.log10((amplitude**2 * SAMPLES / 4) / (noise_bins * sigma**2))
     assert sndr_db(record, CLOCK_HZ, band, TONE_BIN) == pytest.approx(expected, abs=0.7)
 
@@ -64,6 +64,21 @@ def test_second_order_bitstream():
     assert 72.0 < sndr_db(bits_to_levels(bits), CLOCK_HZ, BAND_HZ, TONE_BIN) < 100.0
 
 
+@pytest.mark.parametrize("tone_bin", [1, 2])
+def test_tone_next_to_dc(tone_bin):
+    # a 2048-clock record puts 250 Hz on bin 2, inside the Hann spread of DC
+    samples = 2048
+    n = np.arange(samples)
+    record = 0.3 + 0.5 * np.sin(2 * np.pi * tone_bin * n / samples + 0.7)
+    record += 0.5e-3 * np.sin(2 * np.pi * 3 * tone_bin * n / samples)
+    assert sndr_db(record, CLOCK_HZ, BAND_HZ, tone_bin) == pytest.approx(60.0, abs=0.01)
+
+
+def test_short_second_order_bitstream():
+    bits = second_order_modulator(10 ** (-12 / 20), 2, samples=2048)
+    assert 65.0 < sndr_db(bits_to_levels(bits), CLOCK_HZ, BAND_HZ, 2) < 100.0
+
+
 def test_bits_map_to_plus_and_minus_one():
     assert list(bits_to_levels([1, 0] * 8)[:2]) == [1.0, -1.0]
 
@@ -74,7 +89,7 @@ def test_garbled_bitstream_fails(bits):
         bits_to_levels(bits)
 
 
-@pytest.mark.parametrize("tone_bin", [0, 1, 2, 32, 40, 8.5])
+@pytest.mark.parametrize("tone_bin", [0, -2, 33, 40, 8.5])
 def test_tone_outside_band_fails(tone_bin):
     with pytest.raises(RecordError):
         sndr_db(tones((0.5, TONE_BIN), (0.01, 20)), CLOCK_HZ, BAND_HZ, tone_bin)

@@ -123,9 +123,9 @@ Each leaf block is one file in `spice/`, listed below.
 ## 5. Use
 
 Two commands do all the set-up on a fresh machine. The first runs the main
-job, the whole modulator at tt with a -12 dBFS sine at 250 Hz over 8192
-clocks. It prints the SNDR and writes the spectrum to `doc/sine_spectrum.png`
-(about 40 minutes of one core).
+job, the whole modulator at tt with a -12 dBFS sine at 250 Hz over 2048
+clocks. It prints the SNDR and the count of wrong decisions, and writes the
+spectrum to `doc/sine_spectrum.png` (about 25 minutes of one core).
 
     make sine
 
@@ -136,7 +136,11 @@ configuration in `signoff/`, whole, and prints `signoff/pending`.
     make test
 
 While designing, one bench runs at one corner with
-`make bench BENCH=hd3 CORNER=tt`.
+`make bench BENCH=hd3 CORNER=tt`. The same sine over 8192 clocks (the tone
+on bin 8) takes about 100 minutes of one core, and writes its spectrum to
+`doc/sine_long_spectrum.png`.
+
+    make sine-long
 
 ## 6. Sign-off
 

@@ -23,7 +23,7 @@ sine: setup
 	signoff sim signoff/figlin.toml sine --corner tt --out build/sine
 	$(PYTHON) benches/sine_post.py build/sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
 
-# The same sine over 8192 clocks, about two hours of one core
+# The same sine over 8192 clocks, about 100 minutes of one core
 sine-long: setup
 	signoff sim signoff/figlin.toml sine --corner tt --at clocks=8192 --out build/sine-long
 	$(PYTHON) benches/sine_post.py build/sine-long/spec/sine/tt_clocks_8192.0 --vdd 1.8 --clocks 8192 --plot doc/sine_long_spectrum.png

@@ -15,6 +15,7 @@
 .param ftone  = 250
 * 2048 clocks hold two tone periods; make sine-long sets 8192
 .param clocks = 2048
+* signoff sim --at wants {clocks} written out in the deck
 .param record = {clocks}
 .csparam tstop = {trel + 150u + (record + 2)*tclk}
 

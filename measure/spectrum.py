@@ -41,7 +41,7 @@ def sndr_db(levels, clock_hz, band_hz, tone_bin):
     """In-band SNDR of a record whose tone sits exactly on `tone_bin`.
 
     The tone and the mean are fitted and taken out before the spectrum, so
-    a tone on the second bin stays apart from DC. The fit also takes out
+    a tone on bin 2 stays apart from DC. The fit also takes out
     the noise at the tone's own frequency, two of the band's degrees of
     freedom.
     """

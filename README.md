@@ -44,7 +44,7 @@ commit. No layout is drawn yet, so no figure comes from an extracted layout,
 and the model is not built yet. Noise is a `.noise` estimate, because ngspice
 has no periodic noise analysis and its devices are silent in transient.
 
-The figures are those of the clean-clone CI run of commit fe00752 (`make test`,
+The figures are those of the clean-clone CI run of commit 9af2b4b (`make test`,
 whole `signoff run signoff/figlin.toml`), at the corners each row names plus
 the project's crossing corner ss_cold_lowrc (ss, 1.7 V, 0 C, low resistors and
 capacitors). Worst means the worst over corners and, for HD3, over 10
@@ -57,11 +57,11 @@ fixed-seed mismatch samples at each corner.
 | Cancellation benefit over a plain pair (`hd3_benefit`) | ≥ 18 dB | 28.7 dB | tt | schematic | met |
 | Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.49 µVrms | ff_hot | schematic, .noise estimate | met |
 | Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.49 µVrms | ff_hot | schematic, .noise estimate | missed (stretch) |
-| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | tt | schematic | met |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ff_hot | schematic | met |
 | Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 11.6 µs | ss_cold_lowrc | schematic | met |
 | Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.1 µA | tt | schematic | met |
 | Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.3 nA | ff_hot | schematic | met |
-| SNDR, -12 dBFS at 250 Hz, 8192 clocks (`conversion_sine`) | ≥ 68 dB | 37.6 dB | tt | schematic | missed, pending |
+| SNDR, -12 dBFS at 250 Hz, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 73.9 dB | tt | schematic | met |
 | DC density at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.95% | ss_cold | schematic | met |
 | int1 common-mode phase margin (`cmfb1_phase_margin`) | ≥ 45° | 71.8° | ss_cold | schematic | met |
 | int2 common-mode phase margin (`cmfb2_phase_margin`) | ≥ 45° | 86.5° | ff_hot | schematic | met |
@@ -70,7 +70,9 @@ fixed-seed mismatch samples at each corner.
 | Decimator bench, reset, slack, routing (`decimator_*`) | 0 failures, 0 unknowns, ≥ 0 ns, 0 violations | not built | | logic | pending |
 | StrongARM decision at 1 mV (`cmp_decision`, project row) | ≤ 100 ns | 2.43 ns | ss_cold_lowrc | schematic | met |
 | DAC edge, 300 mV against 1 mV (`dac_edge_spread`, project row) | ≤ 1 ns | 0 ns | every corner | schematic | met |
-| Least int1 load \|VDS\| at half scale (`int1_headroom`, project row) | ≥ 0.1 V | 0.101 V | ss_cold_lowrc | schematic | met, 1 mV margin |
+| Least int1 load \|VDS\| at half scale (`int1_headroom`, project row) | ≥ 0.1 V | 0.104 V | ss_cold_lowrc | schematic | met, 4 mV margin |
+| Bits against a comparator input beyond 5 mV, sine (`sine_wrong_decisions`, project row) | 0 | 0 of 2048 | tt | schematic | met |
+| Bits against a comparator input beyond 5 mV, wake-up (`wake_wrong_decisions`, project row) | 0 | 0 of 512 | every corner | schematic | met |
 
 Other figures that the benches print, from the same run, are listed below.
 
@@ -78,19 +80,24 @@ Other figures that the benches print, from the same run, are listed below.
 |---|---|---|---|---|
 | int1 pair tail \|VDS\| (V) | 0.50 | 0.37 | 0.69 | 0.34 |
 | int1 DC gain (dB) | 53.0 | 53.0 | 52.6 | 51.0 |
-| int1 peak differential swing at half scale (V) | 0.29 | 0.21 | 0.46 | 0.46 |
-| int2 peak differential swing at half scale (V) | 0.44 | 0.32 | 0.70 | 0.67 |
+| int1 peak differential swing at half scale (V) | 0.27 | 0.22 | 0.43 | 0.45 |
+| int2 peak differential swing at half scale (V) | 0.42 | 0.33 | 0.67 | 0.66 |
 | BS in power-down (V) | 0.0 | 0.0 | 0.0 | 0.0 |
 
 No row comes from an extracted layout or from the model yet. The unmet
-and unbuilt items, with their reasons, stand in `signoff/pending`. The
-spectrum of the sine run is shown below (`doc/sine_spectrum.png`, drawn by
-`benches/sine_post.py --plot` from a `signoff sim signoff/figlin.toml sine
---corner tt` run of the same circuits and decks, which gave the same 37.621 dB). Its in-band floor is flat near -61 dB per bin
-instead of falling with the noise transfer function. The floor is numerical
-error of the transient at ngspice's default reltol: a 2048-clock run at
-reltol=1e-4 lowers it by 35 dB (*Figlin design notes*, section 4.6), but the whole
-record at that tolerance does not yet fit the bench's time allowance.
+and unbuilt items, with their reasons, stand in `signoff/pending`.
+
+The whole-modulator benches (sine, wakeup and current) run at a truncation
+tolerance of trtol=3 with chgtol=1e-16. At ngspice's defaults the transient
+stepped over decisions and put a false white floor in band (*Figlin design
+notes*, section 4.6). The sine and wakeup benches count the bits that go
+against the sign of the comparator's input where it exceeds 5 mV, and the
+count is 0 in every run listed here. The sine row runs on 2048 clocks with
+the tone on bin 2. The spectrum of that record is shown below
+(`doc/sine_spectrum.png`, drawn by `benches/sine_post.py --plot` from a
+`signoff sim signoff/figlin.toml sine --corner tt` run of the same circuits
+and decks, which gave the same 73.899 dB). The tone sits at -12 dBFS and the
+in-band noise falls towards low frequencies, as the loop shapes it.
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)
 

@@ -24,9 +24,13 @@ sine: setup
 	$(PYTHON) benches/sine_post.py build/sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
 
 # The same sine over 8192 clocks, about 100 minutes of one core
+# The spectrum is drawn whether the row is met or not, and the target then
+# fails with the simulation's status.
 sine-long: setup
-	signoff sim signoff/figlin.toml sine --corner tt --at clocks=8192 --out build/sine-long
-	$(PYTHON) benches/sine_post.py build/sine-long/spec/sine/tt_clocks_8192.0 --vdd 1.8 --clocks 8192 --plot doc/sine_long_spectrum.png
+	status=0; \
+	signoff sim signoff/figlin.toml sine --corner tt --at clocks=8192 --out build/sine-long || status=$$?; \
+	$(PYTHON) benches/sine_post.py build/sine-long/spec/sine/tt_clocks_8192.0 --vdd 1.8 --clocks 8192 --plot doc/sine_long_spectrum.png; \
+	exit $$status
 
 # One bench at one corner while designing: make bench BENCH=hd3 CORNER=tt
 bench: setup

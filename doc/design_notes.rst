@@ -226,5 +226,21 @@ was made. The bench and corner that showed it are named.
    the tone into the bins of DC, so the SNDR measurement now fits and
    subtracts the tone and the mean before it takes the spectrum. The run
    ``signoff sim signoff/figlin.toml sine --corner tt`` gave 73.9 dB with no
-   wrong decision in 25 minutes, and the wakeup bench kept no wrong decision
-   at any of the four corners.
+   wrong decision in 25 minutes (74.0 dB with the measurement of 4.7), and
+   the wakeup bench kept no wrong decision at any of the four corners.
+
+4.7 8192-clock record read 53.6 dB
+   The first ``make sine-long`` run read 53.6 dB with no wrong decision,
+   while 2048-clock stretches of the same bitstream read between 40.7 and
+   75.8 dB. Every stretch that read about 40.7 dB held one count more of one
+   level than of the other, and the ideal loop model cut at such a clock
+   read 40.5 dB too, so the fault was in the measurement. The SNDR
+   measurement fitted the tone and the plain mean of the record. The
+   plain mean moves by one count with the loop's state at the record's
+   ends, where the Hann window is zero, so subtracting it left a false
+   constant in the windowed spectrum, on the first bins. The fit is now
+   weighted by the window, which nulls the constant and the tone in the
+   windowed spectrum, and a test cuts the model's bitstream at several
+   clocks. The same record then reads 73.4 dB, and the previous method,
+   which left the bins of DC out and needs the tone well above them, reads
+   73.4 dB on it too.

@@ -17,18 +17,24 @@ def bits_to_levels(bits):
     return 2.0 * samples - 1.0
 
 
-def fit_tone(levels, tone_bin):
-    """Least-squares fit of a tone on `tone_bin` and a mean: the tone, and what is left."""
+def fit_tone(levels, tone_bin, window):
+    """Fit of a tone on `tone_bin` and a constant, weighted by `window`: the tone, and what is left.
+
+    The weights null the constant and the tone in the windowed spectrum of
+    what is left. A plain least-squares fit would take out the record's
+    plain mean, which can differ by one count from its windowed mean
+    because of the loop's state at the record's ends, and would leave that
+    count as a false tone on the first bins.
+    """
     phase = 2.0 * np.pi * tone_bin * np.arange(levels.size) / levels.size
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(levels.size)])
-    coefficients = np.linalg.lstsq(basis, levels, rcond=None)[0]
+    coefficients = np.linalg.solve(basis.T @ (window[:, None] * basis), basis.T @ (window * levels))
     tone = basis[:, :2] @ coefficients[:2]
     return tone, levels - basis @ coefficients
 
 
-def band_power(residual, clock_hz, band_hz):
-    """Power of a record from the first bin to the band edge, from its Hann spectrum."""
-    window = np.hanning(residual.size + 1)[:-1]
+def band_power(residual, window, clock_hz, band_hz):
+    """Power of a record from the first bin to the band edge, from its windowed spectrum."""
     spectrum = np.abs(np.fft.rfft(residual * window)) ** 2
     last = int(np.floor(band_hz / (clock_hz / residual.size)))
     if last < LEAST_BAND_BINS:
@@ -40,16 +46,17 @@ def band_power(residual, clock_hz, band_hz):
 def sndr_db(levels, clock_hz, band_hz, tone_bin):
     """In-band SNDR of a record whose tone sits exactly on `tone_bin`.
 
-    The tone and the mean are fitted and taken out before the spectrum, so
-    a tone on bin 2 stays apart from DC. The fit also takes out
-    the noise at the tone's own frequency, two of the band's degrees of
+    The tone and the mean are fitted and taken out before the Hann spectrum
+    is taken, so a tone on bin 2 stays apart from DC. The fit also takes
+    out the noise at the tone's own frequency, two of the band's degrees of
     freedom.
     """
     levels = as_samples(levels, minimum=16)
     if int(tone_bin) != tone_bin or tone_bin < 1:
         raise RecordError(f"tone bin {tone_bin} is outside the band")
-    tone, residual = fit_tone(levels, int(tone_bin))
-    noise, last = band_power(residual, clock_hz, band_hz)
+    window = np.hanning(levels.size + 1)[:-1]
+    tone, residual = fit_tone(levels, int(tone_bin), window)
+    noise, last = band_power(residual, window, clock_hz, band_hz)
     if tone_bin > last:
         raise RecordError(f"tone bin {tone_bin} is outside the band")
     signal = np.mean(tone**2)

@@ -79,6 +79,14 @@ def test_short_second_order_bitstream():
     assert 65.0 < sndr_db(bits_to_levels(bits), CLOCK_HZ, BAND_HZ, 2) < 100.0
 
 
+@pytest.mark.parametrize("start", [0, 3, 7, 100, 3001])
+def test_short_records_cut_anywhere(start):
+    # 2048 bits from any clock of a longer run; some hold one count more of
+    # one level than the other, which must not read as in-band noise
+    levels = bits_to_levels(second_order_modulator(10 ** (-12 / 20), TONE_BIN))[start : start + 2048]
+    assert 65.0 < sndr_db(levels, CLOCK_HZ, BAND_HZ, 2) < 100.0
+
+
 def test_bits_map_to_plus_and_minus_one():
     assert list(bits_to_levels([1, 0] * 8)[:2]) == [1.0, -1.0]
 

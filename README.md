@@ -149,6 +149,14 @@ on bin 8) takes about 100 minutes of one core, and writes its spectrum to
 
     make sine-long
 
+Its last run, at commit 9af2b4b, gave 53.6 dB with no wrong decision,
+which traced to a fault in the SNDR measurement (*Figlin design notes*,
+section 4.7). The same record, measured again by `benches/sine_post.py` of
+this commit, gives 73.4 dB, so the 8192-clock record meets the 68 dB of
+`conversion_sine` at tt. Its spectrum is shown below.
+
+![Bitstream spectrum over 8192 clocks at tt](doc/sine_long_spectrum.png)
+
 ## 6. Sign-off
 
 The project needs the `signoff` command, installed on the machine. It judges

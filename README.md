@@ -44,7 +44,7 @@ commit. No layout is drawn yet, so no figure comes from an extracted layout,
 and the model is not built yet. Noise is a `.noise` estimate, because ngspice
 has no periodic noise analysis and its devices are silent in transient.
 
-The figures are those of the clean-clone CI run of commit 9af2b4b (`make test`,
+The figures are those of the clean-clone CI run of commit bd05917 (`make test`,
 whole `signoff run signoff/figlin.toml`), at the corners each row names plus
 the project's crossing corner ss_cold_lowrc (ss, 1.7 V, 0 C, low resistors and
 capacitors). Worst means the worst over corners and, for HD3, over 10
@@ -61,7 +61,7 @@ fixed-seed mismatch samples at each corner.
 | Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 11.6 µs | ss_cold_lowrc | schematic | met |
 | Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.1 µA | tt | schematic | met |
 | Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.3 nA | ff_hot | schematic | met |
-| SNDR, -12 dBFS at 250 Hz, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 73.9 dB | tt | schematic | met |
+| SNDR, -12 dBFS at 250 Hz, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 74.0 dB | tt | schematic | met |
 | DC density at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.95% | ss_cold | schematic | met |
 | int1 common-mode phase margin (`cmfb1_phase_margin`) | ≥ 45° | 71.8° | ss_cold | schematic | met |
 | int2 common-mode phase margin (`cmfb2_phase_margin`) | ≥ 45° | 86.5° | ff_hot | schematic | met |
@@ -96,7 +96,7 @@ count is 0 in every run listed here. The sine row runs on 2048 clocks with
 the tone on bin 2. The spectrum of that record is shown below
 (`doc/sine_spectrum.png`, drawn by `benches/sine_post.py --plot` from a
 `signoff sim signoff/figlin.toml sine --corner tt` run of the same circuits
-and decks, which gave the same 73.899 dB). The tone sits at -12 dBFS and the
+and decks, which gave the same 74.033 dB). The tone sits at -12 dBFS and the
 in-band noise falls towards low frequencies, as the loop shapes it.
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)

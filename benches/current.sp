@@ -5,7 +5,10 @@
 * ---------------------------------------------------------------------------
 .include spice/figlin.spice
 .include benches/fixture.spice
-.include benches/whole_loop.spice
+
+* Whole-loop tolerances. At the default chgtol and trtol the step passes over
+* latch edges and integrator drift, and bits go against the comparator input.
+.option chgtol=1e-16 trtol=3
 
 .param tclk   = 3.90625u
 .param trel   = 60u

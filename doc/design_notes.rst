@@ -203,7 +203,6 @@ was made. The bench and corner that showed it are named.
    integration, a smaller xmu and a 20 ns maximum step each left gross
    errors or cost more.
 
-
 4.6 SNDR of 37.6 dB with a white in-band floor
    With the falling-edge clock and chgtol=1e-16 the 8192-clock sine run at
    tt gave 37.6 dB. Its in-band spectrum was flat at about -61 dB per bin,
@@ -215,11 +214,10 @@ was made. The bench and corner that showed it are named.
    floor in place and Gear integration made it worse, while trtol=3 removed
    both the floor and the wrong decisions for about twice the CPU time (the
    tolerance runs of the design review of the first transistor loop).
-   The whole-loop decks (sine, wakeup and current) now include
-   ``benches/whole_loop.spice``, which sets chgtol=1e-16 and trtol=3. The
-   sine and wakeup posts print ``wrong_decisions``, the bits against the
-   sign of the comparator's input where it exceeds 5 mV at their clock
-   edge, and two project rows hold it at 0.
+   The whole-loop decks (sine, wakeup and current) now set chgtol=1e-16
+   and trtol=3. The sine and wakeup posts print ``wrong_decisions``, the
+   bits against the sign of the comparator's input where it exceeds 5 mV
+   at their clock edge, and two project rows hold it at 0.
    At trtol=3 the 8192-clock record needs about 100 minutes of one core,
    so the sine row runs on 2048 clocks with the tone on bin 2, and the
    8192-clock record is ``make sine-long``. On bin 2 the Hann window spreads

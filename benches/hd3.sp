@@ -10,7 +10,8 @@
 .param amp     = 0.05
 .param fin     = 1k
 .param tdac    = 7.8125u
-.param iline   = 0.725u
+.param settle  = 0.5m
+.param periods = 2
 .param wplain  = 10
 .param iplain  = 9u
 
@@ -51,27 +52,6 @@ Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
 Vjoin  outp     outn 0
 
 * ---------------------------------------------------------------------------
-* Folding stage fed by a linear current
-* ---------------------------------------------------------------------------
-* A second int1 on the other bias lines, inputs quiet, with an ideal sine
-* current between its folding nodes at the cancelled stage's signal level.
-Vfcm   fcm      0 {vcm}
-Relfp  fcm      finp 10k
-Relfn  fcm      finn 10k
-Xfold  vdd 0 finp finn foutp foutn ffp ffn fcm1 fcm1 isnk2 isrc2 figlin_int1
-Xdacf  vdd 0 vrefp vrefn d pd ffp ffn                    figlin_dac
-Ilin   ffp      ffn SIN(0 {iline} {fin})
-Vjoinf foutp    foutn 0
-
-* ---------------------------------------------------------------------------
-* Linear element
-* ---------------------------------------------------------------------------
-Rellp  sp       rinp 10k
-Relln  sn       rinn 10k
-Xrlin  rinp     rinm 0 sky130_fd_pr__res_high_po w=0.35 l=100
-Vrlin  rinm     rinn 0
-
-* ---------------------------------------------------------------------------
 * Plain pair of equal current and gm
 * ---------------------------------------------------------------------------
 * Its own gate bias keeps the tail alive at |Vov| near 0.6 V. Width and tail
@@ -86,6 +66,10 @@ Xpln   pdn pgn pcs pcs sky130_fd_pr__pfet_01v8 w={wplain} l=20 ad={0.29*wplain} 
 Vplp   pdp      0 0
 Vpln   pdn      0 0
 Cw_pcs pcs      0 5f
+
+.csparam tstart = {settle}
+.param record = {periods}
+.csparam tstop = {settle + record/fin}
 
 .control
 set wr_singlescale
@@ -154,13 +138,13 @@ print plain_tail_v plain_current_ua plain_gm_us plain_w_um
 * ---------------------------------------------------------------------------
 * Transient record
 * ---------------------------------------------------------------------------
-* Half a millisecond to settle, then four whole periods sampled at eight points
-* per DAC period so that the post can average each DAC period away.
-save i(vjoin) i(vjoinf) i(vrlin) i(vplp) i(vpln) v(xint1.sp) v(xint1.sa) v(inp) v(inn)
-tran 0.9765625u 4.5m 0.5m 0.25u
+* Whole tone periods after the settling time, sampled at eight points per
+* DAC period so that the post can average each DAC period away.
+save i(vjoin) i(vplp) i(vpln) v(xint1.sp) v(xint1.sa) v(inp) v(inn)
+tran 0.9765625u $&tstop $&tstart 0.25u
 let tail_vds_v = $vsup - max(vecmax(v(xint1.sp)), vecmax(v(xint1.sa)))
 print tail_vds_v
-linearize i(vjoin) i(vjoinf) i(vrlin) i(vplp) i(vpln) v(inp) v(inn)
-wrdata hd3.dat 2*i(vjoin) 2*i(vjoinf) i(vrlin) i(vplp)-i(vpln) v(inp)-v(inn)
+linearize i(vjoin) i(vplp) i(vpln) v(inp) v(inn)
+wrdata hd3.dat 2*i(vjoin) i(vplp)-i(vpln) v(inp)-v(inn)
 .endc
 .end

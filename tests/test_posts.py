@@ -76,3 +76,48 @@ def test_sine_post_refuses_a_record_of_another_length(tmp_path):
     result = run_post("sine_post.py", tmp_path)
     assert result.returncode != 0
     assert "clock edges" in result.stderr
+
+
+def write_hd3_record(path, columns, periods=2.0, start=0.5e-3):
+    # eight points a DAC period; the DAC's chopping rides on every current
+    step = 1.0 / (128e3 * 8)
+    time = start + step * np.arange(int(round(periods * 1024)) + 1)
+    chop = 1e-7 * np.sign(np.sin(2 * np.pi * 128e3 * (time - start) + 0.1))
+    table = [time] + [column(time) + chop for column in columns]
+    np.savetxt(path, np.column_stack(table))
+
+
+def distorted(third_dbc):
+    third = 10 ** (third_dbc / 20)
+    return lambda time: 1e-6 * (np.sin(2 * np.pi * 1e3 * time) + third * np.sin(6 * np.pi * 1e3 * time + 0.4))
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+def test_hd3_post_reads_the_record_it_is_given(tmp_path):
+    write_hd3_record(tmp_path / "hd3.dat", [distorted(-85.0), distorted(-60.0), distorted(-300.0)])
+    result = run_post("hd3_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hd3_dbc"] == pytest.approx(-85.0, abs=0.1)
+    assert values["benefit_db"] == pytest.approx(25.0, abs=0.1)
+
+
+def test_hd3_post_reads_the_floor_record(tmp_path):
+    write_hd3_record(tmp_path / "hd3_floor.dat", [distorted(-90.0), distorted(-150.0)])
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    command = [sys.executable, str(ROOT / "benches" / "hd3_post.py"), "--floors"]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["floor_fold_dbc"] == pytest.approx(-90.0, abs=0.1)
+    assert values["floor_linear_dbc"] == pytest.approx(-150.0, abs=1.0)
+
+
+def test_hd3_post_refuses_a_record_of_part_periods(tmp_path):
+    write_hd3_record(tmp_path / "hd3.dat", [distorted(-85.0)] * 3, periods=2.5)
+    result = run_post("hd3_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "whole number" in result.stderr

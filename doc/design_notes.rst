@@ -242,3 +242,22 @@ was made. The bench and corner that showed it are named.
    clocks. The same record then reads 73.4 dB, and the previous method,
    which left the bins of DC out and needs the tone well above them, reads
    73.4 dB on it too.
+
+4.8 hd3 record shortened too far
+   The hd3 bench simulated a second first integrator in every mismatch
+   sample for its folding floor, and its record was 0.5 ms of settling and
+   four tone periods. The floors now run once per corner without mismatch
+   in a bench of their own (``hd3_floor``), with project rows that keep the
+   linear element's floor below -100 dBc and the folding stage's below
+   -70 dBc. A record of two periods after 0.25 ms, and one of one period
+   after 0.5 ms, read the worst ss_cold sample 5.7 to 6.5 dB higher than
+   four periods after 0.5 ms (-80.2 and -81.0 against -86.7 dBc), because a
+   mismatched sample is still drifting when the record starts, while the
+   nominal run agreed within 0.4 dB in every case. Two periods after
+   0.5 ms read -86.0 dBc. That record is used, and the ten ss_cold samples
+   take 1.6 minutes of wall time instead of 3.0 on this machine (``signoff
+   sim signoff/figlin.toml hd3 --corner ss_cold``, with ``--at settle=...``
+   and ``--at periods=...`` for the others). At tt the cancelled stage sits
+   far below the folding floor, and its nominal figure moves with the
+   record (-96.7 dBc on two periods, -104.4 dBc on four), so the benefit
+   there reads 35.6 or 43.2 dB against the limit of 18 dB.

@@ -36,7 +36,7 @@ Rd     d_s      d   2k
 * Folding stage fed by a linear current
 * ---------------------------------------------------------------------------
 * Inputs quiet, with an ideal sine current between the folding nodes at the
-* cancelled stage's signal level (Gm1 times 200 mVpp, peak).
+* cancelled stage's signal level.
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Vfcm   fcm      0 {vcm}
 Relfp  fcm      finp 10k

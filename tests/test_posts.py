@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run_post(script, folder):
+def run_post(script, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
-    command = [sys.executable, str(ROOT / "benches" / script)]
+    command = [sys.executable, str(ROOT / "benches" / script), *arguments]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
 
 
@@ -107,9 +107,7 @@ def test_hd3_post_reads_the_record_it_is_given(tmp_path):
 
 def test_hd3_post_reads_the_floor_record(tmp_path):
     write_hd3_record(tmp_path / "hd3_floor.dat", [distorted(-90.0), distorted(-150.0)])
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    command = [sys.executable, str(ROOT / "benches" / "hd3_post.py"), "--floors"]
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    result = run_post("hd3_post.py", tmp_path, "--floors")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["floor_fold_dbc"] == pytest.approx(-90.0, abs=0.1)

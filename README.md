@@ -44,7 +44,7 @@ commit. No layout is drawn yet, so no figure comes from an extracted layout,
 and the model is not built yet. Noise is a `.noise` estimate, because ngspice
 has no periodic noise analysis and its devices are silent in transient.
 
-The figures are those of the clean-clone CI run of commit bd05917 (`make test`,
+The figures are those of the clean-clone CI run of commit 1ef6960 (`make test`,
 whole `signoff run signoff/figlin.toml`), at the corners each row names plus
 the project's crossing corner ss_cold_lowrc (ss, 1.7 V, 0 C, low resistors and
 capacitors). Worst means the worst over corners and, for HD3, over 10
@@ -52,12 +52,12 @@ fixed-seed mismatch samples at each corner.
 
 | Figure | Limit | Value | Worst corner | Source | State |
 |---|---|---|---|---|---|
-| HD3 of int1, 200 mVpp at 1 kHz (`hd3`) | ≤ -64 dBc | -77.5 dBc | ss_cold, sample 4 | schematic | met |
-| HD3 stretch (`hd3_stretch`) | ≤ -75 dBc | -77.5 dBc | ss_cold, sample 4 | schematic | met |
-| Cancellation benefit over a plain pair (`hd3_benefit`) | ≥ 18 dB | 28.7 dB | tt | schematic | met |
+| HD3 of int1, 200 mVpp at 1 kHz (`hd3`) | ≤ -64 dBc | -86.0 dBc | ss_cold, sample 8 | schematic | met |
+| HD3 stretch (`hd3_stretch`) | ≤ -75 dBc | -86.0 dBc | ss_cold, sample 8 | schematic | met |
+| Cancellation benefit over a plain pair (`hd3_benefit`) | ≥ 18 dB | 35.6 dB | tt | schematic | met |
 | Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.49 µVrms | ff_hot | schematic, .noise estimate | met |
 | Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.49 µVrms | ff_hot | schematic, .noise estimate | missed (stretch) |
-| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ff_hot | schematic | met |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ff_hot and ss_cold_lowrc | schematic | met |
 | Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 11.6 µs | ss_cold_lowrc | schematic | met |
 | Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.1 µA | tt | schematic | met |
 | Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.3 nA | ff_hot | schematic | met |
@@ -68,6 +68,8 @@ fixed-seed mismatch samples at each corner.
 | Model SNDR (`sndr`) | ≥ 68 dB | not built | | model | pending |
 | Model against transistors (`model_agreement`) | ≤ 2% of FS | not built | | model | pending |
 | Decimator bench, reset, slack, routing (`decimator_*`) | 0 failures, 0 unknowns, ≥ 0 ns, 0 violations | not built | | logic | pending |
+| HD3 of a linear resistor, the record's floor (`hd3_floor_linear`, project row) | ≤ -100 dBc | -164.0 dBc | ff_hot | schematic | met |
+| HD3 of int1's folding stage fed by a linear current (`hd3_floor_fold`, project row) | ≤ -70 dBc | -87.5 dBc | tt | schematic | met |
 | StrongARM decision at 1 mV (`cmp_decision`, project row) | ≤ 100 ns | 2.43 ns | ss_cold_lowrc | schematic | met |
 | DAC edge, 300 mV against 1 mV (`dac_edge_spread`, project row) | ≤ 1 ns | 0 ns | every corner | schematic | met |
 | Least int1 load \|VDS\| at half scale (`int1_headroom`, project row) | ≥ 0.1 V | 0.104 V | ss_cold_lowrc | schematic | met, 4 mV margin |

@@ -6,6 +6,7 @@
 .param vcm = 0.1
 .param v1ac = 0  i1ac = 0
 .param v2ac = 0  i2ac = 0
+.param servo = 1m
 
 * ---------------------------------------------------------------------------
 * Sources
@@ -32,6 +33,15 @@ Vd    d_s   0 0
 Rd    d_s   d     1k
 Vpark pk_s  0 {vdd}
 Rpark pk_s  park  1k
+
+* DC servo in place of the quantiser
+* Under mismatch the parked loop leaves both integrators to rail on their
+* offsets, so a linear stand-in for comparator and DAC (1 mS from int2's
+* output into the folding nodes) holds the differential operating point
+* where the converting loop keeps it on average. It carries no common-mode
+* current, so neither common-mode loop sees it.
+Gsrvp 0 fp v2p v2n {servo}
+Gsrvn 0 fn v2n v2p {servo}
 
 * ---------------------------------------------------------------------------
 * Blocks
@@ -73,7 +83,7 @@ Cw_pdb   pdb   0 10f
 Cw_q     q     0 10f
 
 .control
-save v(x1) i(vj1) v(x2) i(vj2) v(isnk1) v(isrc1) v(isnk2) v(isrc2) v(v1p) v(v1n) v(v2p) v(v2n) v(vdd)
+save v(xint1.vref) v(x1) i(vj1) v(x2) i(vj2) v(isnk1) v(isrc1) v(isnk2) v(isrc2) v(v1p) v(v1n) v(v2p) v(v2n) v(vdd)
 
 * -------------------------------------------------------------------------
 * Operating point
@@ -83,7 +93,12 @@ let bias_ok = (v(isnk1) lt v(vdd) - 0.5) and (v(isrc1) gt 0.4)
 let bias_ok = bias_ok and (v(isnk2) lt v(vdd) - 0.5) and (v(isrc2) gt 0.4)
 let v1cm = (v(v1p) + v(v1n))/2
 let v2cm = (v(v2p) + v(v2n))/2
-print v1cm v2cm bias_ok
+let v1dm = v(v1p) - v(v1n)
+let v2dm = v(v2p) - v(v2n)
+let cm1_error_mv = 1e3*(v1cm - v(xint1.vref))
+let cm2_error_mv = 1e3*(v2cm - v(isrc2))
+print v1cm v2cm v1dm v2dm bias_ok
+print cm1_error_mv cm2_error_mv
 
 * -------------------------------------------------------------------------
 * Four AC runs, voltage then current injection in each loop

@@ -61,8 +61,8 @@ xmsrc  ISRC ISRC SRCS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16
 xrsrc  SRCS VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=349  $ 11 times a sink resistor
 xmskp  FP   ISRC SKP  VSS sky130_fd_pr__nfet_01v8 w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58  $ 1760 um2 keeps flicker under the resistor noise
 xmskn  FN   ISRC SKN  VSS sky130_fd_pr__nfet_01v8 w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58  $ as xmskp
-xrskp  SKP  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ 32 kOhm, 0.35 V at 11 uA
-xrskn  SKN  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ as xrskp
+xrskp  SKP  VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ 31 kOhm, 0.35 V at 11 uA, wide for matching
+xrskn  SKN  VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ as xrskp
 
 * ---------------------------------------------------------------------------
 * Cascodes and their bias
@@ -98,8 +98,8 @@ xmln5  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=12
 xmln6  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
 xmln7  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
 xmln8  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
-xrlp   VDD  LDP VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ 32 kOhm, 0.2 V at 6.4 uA
-xrln   VDD  LDN VSS sky130_fd_pr__res_high_po w=0.35 l=31  $ as xrlp
+xrlp   VDD  LDP VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ 31 kOhm, 0.2 V at 6.4 uA, wide for matching
+xrln   VDD  LDN VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ as xrlp
 
 * ---------------------------------------------------------------------------
 * Integrating capacitor

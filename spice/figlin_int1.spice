@@ -147,38 +147,4 @@ xmwd   CMI  WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=
 xccp   OUTP CMO sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF Miller capacitor
 xccn   OUTN CMO sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ as xccp
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-Cw_INP  INP  VSS 10f
-Cw_INN  INN  VSS 10f
-Cw_DIVP DIVP VSS 8f
-Cw_DIVN DIVN VSS 8f
-Cw_DIVM DIVM VSS 3f
-Cw_SP   SP   VSS 10f
-Cw_SA   SA   VSS 3f
-Cw_FP   FP   VSS 10f
-Cw_FN   FN   VSS 10f
-Cw_OUTP OUTP VSS 10f
-Cw_OUTN OUTN VSS 10f
-Cw_ISNK ISNK VSS 15f
-Cw_ISRC ISRC VSS 5f
-Cw_SRCS SRCS VSS 2f
-Cw_SKP  SKP  VSS 2f
-Cw_SKN  SKN  VSS 2f
-Cw_VCAS VCAS VSS 5f
-Cw_CASS CASS VSS 2f
-Cw_LDP  LDP  VSS 2f
-Cw_LDN  LDN  VSS 2f
-Cw_CMI  CMI  VSS 5f
-Cw_CMO  CMO  VSS 5f
-Cw_CMX  CMX  VSS 2f
-Cw_CMY  CMY  VSS 2f
-Cw_CMZ  CMZ  VSS 2f
-Cw_VREF VREF VSS 3f
-Cw_VBC  VBC  VSS 3f
-Cw_DA   DA   VSS 2f
-Cw_DB   DB   VSS 2f
-Cw_WAKE WAKE VSS 2f
-
 .ends figlin_int1

@@ -47,9 +47,22 @@ Reln   sn       inn 10k
 * ---------------------------------------------------------------------------
 * The join current is half the differential output current.
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
-Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1 isrc1 figlin_int1
+Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1i isrc1 figlin_int1
 Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
 Vjoin  outp     outn 0
+
+* Pair current
+* Device probes do not survive extraction, so the tail current is read from
+* two bench replicas of a tail unit, gate on the ISNK port and drain held at
+* SP or SA. The ISNK port current times nine reads 2.6% high at tt, because
+* the tail diode sits at a larger VDS than the tails.
+Visnk  isnk1    isnk1i 0
+Xrtp   rtp isnk1i vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrta   rta isnk1i vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vrtp   rtp      rtp_e 0
+Vrta   rta      rta_e 0
+Ertp   rtp_e    0 xint1.sp 0 1
+Erta   rta_e    0 xint1.sa 0 1
 
 * ---------------------------------------------------------------------------
 * Plain pair of equal current and gm
@@ -92,7 +105,9 @@ set gm1 = "$&gm1"
 alter vsp dc = 0.1
 alter vsn dc = 0.1
 op
-let ipair = @m.xint1.xmtp1.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp2.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp3.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp4.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp5.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp6.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp7.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmtp8.msky130_fd_pr__pfet_01v8[id] + @m.xint1.xmta.msky130_fd_pr__pfet_01v8[id]
+let ipair = 8 * i(vrtp) + i(vrta)
+let isnk_ratio = abs(ipair / i(visnk))
+print isnk_ratio
 let ipair = abs(ipair)
 set ipair = "$&ipair"
 set vsup = "$&v(vdd)"

@@ -71,43 +71,19 @@ print tail_vds_v
 * ---------------------------------------------------------------------------
 * Input-referred noise, 0.5 Hz to 1 kHz
 * ---------------------------------------------------------------------------
+* int1 is simulated from its extraction, whose devices are renumbered, so
+* its contributions are not split by device. The rest holds int1 and int2.
 noise v(nout) vsp dec 20 0.5 1k 1
 setplot noise2
 let in_noise_uvrms = 1e6 * inoise_total
-let div2 = 0
-let div2 = div2 + inoise_total_r.xint1.xrdiv1.rbody^2 + inoise_total_r.xint1.xrdiv1.rhead^2 + inoise_total_r.xint1.xrdiv2.rbody^2 + inoise_total_r.xint1.xrdiv2.rhead^2
-let div2 = div2 + inoise_total_r.xint1.xrdiv3.rbody^2 + inoise_total_r.xint1.xrdiv3.rhead^2 + inoise_total_r.xint1.xrdiv4.rbody^2 + inoise_total_r.xint1.xrdiv4.rhead^2
-let pair2 = 0
-let pair2 = pair2 + "inoise_total.m.xint1.xmpp1.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpp2.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpp3.msky130_fd_pr__pfet_01v8"^2
-let pair2 = pair2 + "inoise_total.m.xint1.xmpp4.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpp5.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpp6.msky130_fd_pr__pfet_01v8"^2
-let pair2 = pair2 + "inoise_total.m.xint1.xmpp7.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpp8.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpn1.msky130_fd_pr__pfet_01v8"^2
-let pair2 = pair2 + "inoise_total.m.xint1.xmpn2.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpn3.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpn4.msky130_fd_pr__pfet_01v8"^2
-let pair2 = pair2 + "inoise_total.m.xint1.xmpn5.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpn6.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmpn7.msky130_fd_pr__pfet_01v8"^2
-let pair2 = pair2 + "inoise_total.m.xint1.xmpn8.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmap.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xman.msky130_fd_pr__pfet_01v8"^2
-let sink2 = 0
-let sink2 = sink2 + "inoise_total.m.xint1.xmskp.msky130_fd_pr__nfet_01v8"^2 + "inoise_total.m.xint1.xmskn.msky130_fd_pr__nfet_01v8"^2
-let sink2 = sink2 + "inoise_total.m.xint1.xmsrc.msky130_fd_pr__nfet_01v8"^2 + inoise_total_r.xint1.xrskp.rbody^2 + inoise_total_r.xint1.xrskp.rhead^2
-let sink2 = sink2 + inoise_total_r.xint1.xrskn.rbody^2 + inoise_total_r.xint1.xrskn.rhead^2 + inoise_total_r.xint1.xrsrc.rbody^2 + inoise_total_r.xint1.xrsrc.rhead^2
-let load2 = 0
-let load2 = load2 + "inoise_total.m.xint1.xmlp1.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmlp2.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmlp3.msky130_fd_pr__pfet_01v8"^2
-let load2 = load2 + "inoise_total.m.xint1.xmlp4.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmlp5.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmlp6.msky130_fd_pr__pfet_01v8"^2
-let load2 = load2 + "inoise_total.m.xint1.xmlp7.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmlp8.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmln1.msky130_fd_pr__pfet_01v8"^2
-let load2 = load2 + "inoise_total.m.xint1.xmln2.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmln3.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmln4.msky130_fd_pr__pfet_01v8"^2
-let load2 = load2 + "inoise_total.m.xint1.xmln5.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmln6.msky130_fd_pr__pfet_01v8"^2 + "inoise_total.m.xint1.xmln7.msky130_fd_pr__pfet_01v8"^2
-let load2 = load2 + "inoise_total.m.xint1.xmln8.msky130_fd_pr__pfet_01v8"^2
-let load2 = load2 + inoise_total_r.xint1.xrlp.rbody^2 + inoise_total_r.xint1.xrlp.rhead^2 + inoise_total_r.xint1.xrln.rbody^2 + inoise_total_r.xint1.xrln.rhead^2
 let dac2 = 0
 let dac2 = dac2 + inoise_total_r.xdac.xrp.rbody^2 + inoise_total_r.xdac.xrp.rhead^2 + inoise_total_r.xdac.xrn.rbody^2 + inoise_total_r.xdac.xrn.rhead^2
 let elec2 = inoise_total_relp^2 + inoise_total_reln^2
-let rest2 = inoise_total^2 - div2 - pair2 - sink2 - load2 - dac2 - elec2
-let noise_divider_uvrms    = 1e6 * sqrt(div2)
-let noise_pairs_uvrms      = 1e6 * sqrt(pair2)
-let noise_sinks_uvrms      = 1e6 * sqrt(sink2)
-let noise_loads_uvrms      = 1e6 * sqrt(load2)
+let rest2 = inoise_total^2 - dac2 - elec2
 let noise_dac_uvrms        = 1e6 * sqrt(dac2)
 let noise_electrodes_uvrms = 1e6 * sqrt(elec2)
 let noise_rest_uvrms       = 1e6 * sqrt(abs(rest2))
-print in_noise_uvrms noise_divider_uvrms noise_pairs_uvrms noise_sinks_uvrms noise_loads_uvrms noise_dac_uvrms noise_electrodes_uvrms noise_rest_uvrms
+print in_noise_uvrms noise_dac_uvrms noise_electrodes_uvrms noise_rest_uvrms
 
 * res_high_po thermal noise per ohm against a plain resistor, 1.0 when the
 * kit resistor is as noisy as its value

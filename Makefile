@@ -7,7 +7,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: setup sine sine-long test pytest signoff bench pending clean
+# klayout.db comes with the tool set's Python where PYTHON_EXE is set, and
+# otherwise from the pip package klayout.
+LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+.PHONY: setup layout layout-png sine sine-long test pytest signoff bench pending clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -17,23 +21,34 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+layout: build/gds/figlin_int1.gds
+
+build/gds/figlin_int1.gds: layout/figlin_int1.py
+	$(LAYOUT_PYTHON) layout/figlin_int1.py $@
+
+layout-png:
+	$(LAYOUT_PYTHON) layout/figlin_int1.py build/gds/figlin_int1.gds --png doc/figlin_int1_layout.png
+
+# ---------------------------------------------------------------------------
 # Main job: the whole modulator at tt with a -12 dBFS sine
 # ---------------------------------------------------------------------------
-sine: setup
+sine: setup layout
 	signoff sim signoff/figlin.toml sine --corner tt --out build/sine
 	$(PYTHON) benches/sine_post.py build/sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
 
 # The same sine over 8192 clocks, about 100 minutes of one core
 # The spectrum is drawn whether the row is met or not, and the target then
 # fails with the simulation's status.
-sine-long: setup
+sine-long: setup layout
 	status=0; \
 	signoff sim signoff/figlin.toml sine --corner tt --at clocks=8192 --out build/sine-long || status=$$?; \
 	$(PYTHON) benches/sine_post.py build/sine-long/spec/sine/tt_clocks_8192.0 --vdd 1.8 --clocks 8192 --plot doc/sine_long_spectrum.png; \
 	exit $$status
 
 # One bench at one corner while designing: make bench BENCH=hd3 CORNER=tt
-bench: setup
+bench: setup layout
 	signoff sim signoff/figlin.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -44,7 +59,7 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \

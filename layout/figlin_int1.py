@@ -241,26 +241,24 @@ def tapped(kind, net, well, devices, every=8.0):
 def floorplan():
     rows = []
 
-    # resistors: divider units with dummies, then the bias and degeneration strings
-    rows.append([("res", [("VSS", "VSS", 1, 74), ("INP", "DIVP", 1, 74), ("DIVP", "DIVM", 1, 74),
-                          ("DIVM", "DIVN", 1, 74), ("DIVN", "INN", 1, 74), ("VSS", "VSS", 1, 74)]),
-                 ("gap", 2.0),
-                 ("res", [("VSS", "VSS", 1, 31), ("SKP", "VSS", 1, 31), ("SKN", "VSS", 1, 31), ("LDP", "VDD", 1, 31),
-                          ("LDN", "VDD", 1, 31), ("VSS", "VSS", 1, 31)]),
-                 ("gap", 2.0),
-                 ("res", [("SRCS", "VSS", 5, 69.8), ("CASS", "VSS", 9, 72.22), ("VREF", "VBC", 6, 68.335)])])
-
-    # folding sinks, 8 fingers a side around the mirror input
+    # folding sinks, 8 fingers a side around the mirror input, then the divider
+    # units with dummies and the degeneration resistors, 4 and 2 segments each
     sink_p = unit("n", 11, 20, "SKP", "ISRC", "FP")
     sink_n = unit("n", 11, 20, "SKN", "ISRC", "FN")
     half = [sink_p, sink_n, sink_n, sink_p, sink_p, sink_n, sink_n, sink_p]
-    rows.append(tapped("p", "VSS", None, [dummy("n", 11, 20, "VSS"), *half, unit("n", 8, 20, "SRCS", "ISRC", "ISRC"),
-                                          *half, dummy("n", 11, 20, "VSS")]))
+    rows.append([*tapped("p", "VSS", None, [dummy("n", 11, 20, "VSS"), *half, unit("n", 8, 20, "SRCS", "ISRC", "ISRC"),
+                                            *half, dummy("n", 11, 20, "VSS")]),
+                 ("gap", 2.0),
+                 ("res", [("VSS", "VSS", 4, 18.5), ("INP", "DIVP", 4, 18.5), ("DIVP", "DIVM", 4, 18.5),
+                          ("DIVM", "DIVN", 4, 18.5), ("DIVN", "INN", 4, 18.5), ("VSS", "VSS", 4, 18.5)]),
+                 ("gap", 2.0),
+                 ("res", [("VSS", "VSS", 2, 15.5), ("SKP", "VSS", 2, 15.5), ("SKN", "VSS", 2, 15.5),
+                          ("LDP", "VDD", 2, 15.5), ("LDN", "VDD", 2, 15.5), ("VSS", "VSS", 2, 15.5)])])
 
-    # cascodes, their replica, and the CMFB NMOS
+    # cascodes, their replica, the CMFB NMOS, and the bias resistor strings
     cas_p = unit("n", 10, 8, "FP", "VCAS", "OUTN")
     cas_n = unit("n", 10, 8, "FN", "VCAS", "OUTP")
-    rows.append(tapped("p", "VSS", None, [
+    rows.append([*tapped("p", "VSS", None, [
         dummy("n", 10, 8, "VSS"), cas_p, cas_n, cas_n, cas_p, cas_p, cas_n, cas_n, cas_p, dummy("n", 10, 8, "VSS"),
         unit("n", 6.3, 8, "CASS", "VCAS", "VCAS"),
         unit("n", 2, 10, "VSS", "VBC", "VBC"), unit("n", 2, 10, "VSS", "VBC", "DA"), unit("n", 2, 10, "VSS", "VBC", "DB"),
@@ -268,16 +266,19 @@ def floorplan():
         unit("n", 1, 20, "DB", "OUTN", "CMX"), unit("n", 1, 20, "DB", "VREF", "CMY"),
         unit("n", 2, 10, "VSS", "CMZ", "CMZ"), unit("n", 2, 10, "VSS", "CMZ", "CMO"),
         unit("n", 1, 4, "VSS", "OUTP", "WAKE"), unit("n", 1, 4, "VSS", "OUTN", "WAKE"),
-        unit("n", 0.42, 4, "VSS", "WAKE", "CMI")]))
+        unit("n", 0.42, 4, "VSS", "WAKE", "CMI")]),
+                 ("gap", 2.0),
+                 ("res", [("SRCS", "VSS", 19, 18.37), ("CASS", "VSS", 35, 18.57), ("VREF", "VBC", 22, 18.635)])])
 
-    # tail units and the CMFB PMOS, all in the VDD well
+    # tail units in two rows around the diode and the auxiliary tail, then the
+    # CMFB PMOS, all in VDD wells
     tail = lambda drain: unit("p", 20, 8, "VDD", "ISNK", drain, "VDD")
-    rows.append(tapped("n", "VDD", "VDD", [
-        dummy("p", 20, 8, "VDD", "VDD"), tail("VCAS"), *[tail("SP")] * 4, tail("SA"),
-        tail("ISNK"), *[tail("SP")] * 4, tail("VREF"), dummy("p", 20, 8, "VDD", "VDD"),
-        unit("p", 10, 10, "VDD", "CMX", "CMX", "VDD"), unit("p", 10, 10, "VDD", "CMY", "CMY", "VDD"),
-        unit("p", 5, 10, "VDD", "CMX", "CMO", "VDD"), unit("p", 5, 10, "VDD", "CMY", "CMZ", "VDD"),
-        unit("p", 1, 8, "VDD", "ISNK", "WAKE", "VDD")]))
+    spare = dummy("p", 20, 8, "VDD", "VDD")
+    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("SA"), tail("VCAS"), tail("SP"), tail("SP"), spare,
+                                           unit("p", 1, 8, "VDD", "ISNK", "WAKE", "VDD")]))
+    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("VREF"), tail("ISNK"), tail("SP"), tail("SP"), spare,
+                                           unit("p", 10, 10, "VDD", "CMX", "CMX", "VDD"), unit("p", 10, 10, "VDD", "CMY", "CMY", "VDD"),
+                                           unit("p", 5, 10, "VDD", "CMX", "CMO", "VDD"), unit("p", 5, 10, "VDD", "CMY", "CMZ", "VDD")]))
 
     # input pairs: primary and auxiliary units in one common-centroid array
     # The auxiliary column has its own well, so the primary well is split in
@@ -361,8 +362,8 @@ def draw(name="figlin_int1"):
     for net, bus_y in buses:
         per_net.setdefault(net, []).append(bus_y)
     for net, ys in per_net.items():
-        if len(ys) == 1 and net not in PORTS:
-            raise SystemExit(f"{net} reaches one channel only")
+        if sum(len(buses[(net, y)]) for y in ys) < 2 and net not in PORTS:
+            raise SystemExit(f"{net} has one pin only")
     trunk_x = {net: snap(1.0 + n * TRUNK_PITCH) for n, net in enumerate(nets)}
     for (net, bus_y), xs in buses.items():
         start = trunk_x[net] - TRUNK_WIDTH / 2 if len(per_net[net]) > 1 else min(xs) - 0.6

@@ -130,36 +130,43 @@ def tap(sheet, kind, x, net, height):
     return [Pin(net, x + 0.4, -0.585, "down")], x + 0.8
 
 
-# res_high_po of 0.35 um, body from y = 0 to length, with the kit's 2 um heads
-def resistor(sheet, x, length):
-    sheet.box("poly", x - 0.175, -2.08, x + 0.175, length + 2.08)
-    sheet.box("polyres", x - 0.175, 0, x + 0.175, length)
-    for low, high in ((-2.0, 0), (length, length + 2.0)):
-        sheet.box("licon", x - 0.095, low, x + 0.095, high)
-        sheet.box("li", x - 0.175, low - 0.08, x + 0.175, high + 0.08)
+# res_high_po of 0.35 um folded into runs up and down, body from y = 0 to
+# run, with the kit's 2 um heads at both ends
+# Magic counts each corner square of a fold as half a square, so a fold adds
+# one pitch to the extracted length.
+def resistor(sheet, x, length, runs, pitch):
+    run = snap((length - (runs - 1) * pitch) / runs)
+    for layer in ("poly", "polyres"):
+        for n in range(runs):
+            sheet.box(layer, x + n * pitch - 0.175, 0, x + n * pitch + 0.175, run)
+        for n in range(runs - 1):
+            low, high = (run, run + 0.35) if n % 2 == 0 else (-0.35, 0)
+            sheet.box(layer, x + n * pitch - 0.175, low, x + (n + 1) * pitch + 0.175, high)
+    end = x + (runs - 1) * pitch
+    ends = [(x, -2.0, 0), (end, run, run + 2.0) if runs % 2 else (end, -2.0, 0)]
+    for cx, low, high in ends:
+        sheet.box("poly", cx - 0.175, low - 0.08, cx + 0.175, high + 0.08)
+        sheet.box("licon", cx - 0.095, low, cx + 0.095, high)
+        sheet.box("li", cx - 0.175, low - 0.08, cx + 0.175, high + 0.08)
         for y in cuts(low, high, 0.17, 0.36):
-            sheet.square("mcon", x, y, 0.17)
-        sheet.box("met1", x - 0.2, low - 0.05, x + 0.2, high + 0.05)
-    return (snap(x), -1.0), (snap(x), snap(length + 1.0))
+            sheet.square("mcon", cx, y, 0.17)
+        sheet.box("met1", cx - 0.2, low - 0.05, cx + 0.2, high + 0.05)
+    return [(snap(cx), snap((low + high) / 2)) for cx, low, high in ends], run
 
 
 def resistor_bank(sheet, x, parts, pitch=1.0):
-    """parts: (net_a, net_b, segment count, segment length); segments run in series, a at the bottom."""
-    pins, start = [], x
-    for net_a, net_b, count, length in parts:
-        heads = [resistor(sheet, x + n * pitch, length) for n in range(count)]
-        for n in range(count - 1):
-            low, high = (-2.05, 0.05) if n % 2 else (length - 0.05, length + 2.05)
-            sheet.box("met1", heads[n][0][0] - 0.2, low, heads[n + 1][0][0] + 0.2, high)
-        pins.append(Pin(net_a, *heads[0][0], "down"))
-        end = heads[-1][1] if count % 2 else heads[-1][0]
-        pins.append(Pin(net_b, *end, "up" if count % 2 else "down"))
-        x += count * pitch
-    top = max(length for *_, length in parts)
-    sheet.box("rpm", start - 0.635, -2.28, x - pitch + 0.635, top + 2.28)
-    sheet.box("psdm", start - 0.285, -2.19, x - pitch + 0.285, top + 2.19)
-    sheet.box("npc", start - 0.27, -2.175, x - pitch + 0.27, top + 2.175)
-    return pins, x - pitch + 0.635
+    """parts: (net_a, net_b, runs, length), net_a at the bottom of the first run."""
+    pins, start, top = [], x, 0.0
+    for net_a, net_b, runs, length in parts:
+        (first, last), run = resistor(sheet, x, length, runs, pitch)
+        pins += [Pin(net_a, *first, "down"), Pin(net_b, *last, "up" if runs % 2 else "down")]
+        x += runs * pitch + 0.5
+        top = max(top, run)
+    x -= pitch + 0.5
+    sheet.box("rpm", start - 0.635, -2.28, x + 0.635, top + 2.28)
+    sheet.box("psdm", start - 0.285, -2.19, x + 0.285, top + 2.19)
+    sheet.box("npc", start - 0.27, -2.175, x + 0.27, top + 2.175)
+    return pins, x + 0.635
 
 
 # cap_mim_m3_1 of size by size um; both plates leave on met4 tabs towards way
@@ -242,18 +249,18 @@ def floorplan():
     rows = []
 
     # folding sinks, 8 fingers a side around the mirror input, then the divider
-    # units with dummies and the degeneration resistors, 4 and 2 segments each
+    # units with dummies and the degeneration resistors, in 4 and 2 runs
     sink_p = unit("n", 11, 20, "SKP", "ISRC", "FP")
     sink_n = unit("n", 11, 20, "SKN", "ISRC", "FN")
     half = [sink_p, sink_n, sink_n, sink_p, sink_p, sink_n, sink_n, sink_p]
     rows.append([*tapped("p", "VSS", None, [dummy("n", 11, 20, "VSS"), *half, unit("n", 8, 20, "SRCS", "ISRC", "ISRC"),
                                             *half, dummy("n", 11, 20, "VSS")]),
                  ("gap", 2.0),
-                 ("res", [("VSS", "VSS", 4, 18.5), ("INP", "DIVP", 4, 18.5), ("DIVP", "DIVM", 4, 18.5),
-                          ("DIVM", "DIVN", 4, 18.5), ("DIVN", "INN", 4, 18.5), ("VSS", "VSS", 4, 18.5)]),
+                 ("res", [("VSS", "VSS", 4, 74), ("INP", "DIVP", 4, 74), ("DIVP", "DIVM", 4, 74),
+                          ("DIVM", "DIVN", 4, 74), ("DIVN", "INN", 4, 74), ("VSS", "VSS", 4, 74)]),
                  ("gap", 2.0),
-                 ("res", [("VSS", "VSS", 2, 15.5), ("SKP", "VSS", 2, 15.5), ("SKN", "VSS", 2, 15.5),
-                          ("LDP", "VDD", 2, 15.5), ("LDN", "VDD", 2, 15.5), ("VSS", "VSS", 2, 15.5)])])
+                 ("res", [("VSS", "VSS", 2, 31), ("SKP", "VSS", 2, 31), ("SKN", "VSS", 2, 31),
+                          ("LDP", "VDD", 2, 31), ("LDN", "VDD", 2, 31), ("VSS", "VSS", 2, 31)])])
 
     # cascodes, their replica, the CMFB NMOS, and the bias resistor strings
     cas_p = unit("n", 10, 8, "FP", "VCAS", "OUTN")
@@ -268,7 +275,7 @@ def floorplan():
         unit("n", 1, 4, "VSS", "OUTP", "WAKE"), unit("n", 1, 4, "VSS", "OUTN", "WAKE"),
         unit("n", 0.42, 4, "VSS", "WAKE", "CMI")]),
                  ("gap", 2.0),
-                 ("res", [("SRCS", "VSS", 19, 18.37), ("CASS", "VSS", 35, 18.57), ("VREF", "VBC", 22, 18.635)])])
+                 ("res", [("SRCS", "VSS", 19, 349), ("CASS", "VSS", 35, 650), ("VREF", "VBC", 22, 410)])])
 
     # tail units in two rows around the diode and the auxiliary tail, then the
     # CMFB PMOS, all in VDD wells

@@ -54,7 +54,7 @@ Vjoin  outp     outn 0
 * Pair current
 * Device probes do not survive extraction, so the tail current is read from
 * two bench replicas of a tail unit, gate on the ISNK port and drain held at
-* SP or SA. The ISNK port current times nine reads 2.6% high at tt, because
+* SP or SA. The ISNK port current times nine reads 2.7% high at tt, because
 * the tail diode sits at a larger VDS than the tails.
 Visnk  isnk1    isnk1i 0
 Xrtp   rtp isnk1i vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58

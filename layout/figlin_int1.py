@@ -34,14 +34,14 @@ LAYERS = {
 }
 LABELS = {"met2": ((69, 5), (69, 16)), "met3": ((70, 5), (70, 16))}
 
-GRID       = 0.005
-DROP_WIDTH = 0.4
-BUS_WIDTH  = 0.5
-BUS_PITCH  = 0.9
+GRID        = 0.005
+DROP_WIDTH  = 0.4
+BUS_WIDTH   = 0.5
+BUS_PITCH   = 0.9
 TRUNK_PITCH = 1.2
 TRUNK_WIDTH = 0.6
-TAB_WIDTH  = 1.0
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "FP", "FN", "CMO", "CMI", "ISNK", "ISRC"]
+TAB_WIDTH   = 1.0
+PORTS       = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "FP", "FN", "CMO", "CMI", "ISNK", "ISRC"]
 
 
 def snap(value):
@@ -130,10 +130,9 @@ def tap(sheet, kind, x, net, height):
     return [Pin(net, x + 0.4, -0.585, "down")], x + 0.8
 
 
-# res_high_po of 0.35 um folded into runs up and down, body from y = 0 to
-# run, with the kit's 2 um heads at both ends
-# Magic counts each corner square of a fold as half a square, so a fold adds
-# one pitch to the extracted length.
+# res_high_po of 0.35 um folded into runs, with the kit's 2 um heads at both
+# ends. Magic counts each corner square of a fold as half a square, so a fold
+# adds one pitch to the extracted length.
 def resistor(sheet, x, length, runs, pitch):
     run = snap((length - (runs - 1) * pitch) / runs)
     for layer in ("poly", "polyres"):
@@ -169,7 +168,7 @@ def resistor_bank(sheet, x, parts, pitch=1.0):
     return pins, x + 0.635
 
 
-# cap_mim_m3_1 of size by size um; both plates leave on met4 tabs towards way
+# cap_mim_m3_1 with both plates brought out on met4 tabs
 def mim(sheet, x, size, top_net, bottom_net, way):
     sheet.box("met3", x - 0.5, -0.5, x + size + 3.0, size + 0.5)
     sheet.box("capm", x, 0, x + size, size)
@@ -322,7 +321,7 @@ def draw(name="figlin_int1"):
     x0 = snap(len(nets) * TRUNK_PITCH + 2.0)
     spacings = {"mim": 2.5}
 
-    # rows, each drawn in its own cell and moved up past the channel below
+    # rows, each drawn on its own sheet and moved up past the channel below
     placed, y, below = [], 0.0, []
     for entries in floorplan():
         row = Sheet("row")

@@ -19,11 +19,12 @@ LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
+	$(if $(PYTHON_EXE),,$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout)
 
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: build/gds/figlin_int1.gds
+layout: setup build/gds/figlin_int1.gds
 
 build/gds/figlin_int1.gds: layout/figlin_int1.py
 	$(LAYOUT_PYTHON) layout/figlin_int1.py $@

@@ -11,7 +11,7 @@ CORNER  ?= tt
 # otherwise from the pip package klayout.
 LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup layout layout-png sine sine-long test pytest signoff bench pending clean
+.PHONY: setup layout layout-png sine sine-long crossings test pytest signoff bench pending clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -77,3 +77,14 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Crossings of the specified ranges, outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS := ff_1v7_lowrc,ff_1v7_highrc,ff_hot_highrc
+
+crossings: setup layout
+	signoff sim signoff/crossings/crossings.toml noise stability startup comparator current hd3 hd3_floor \
+	    --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/nominal
+	signoff sim signoff/crossings/crossings.toml offset comparator_offset stability \
+	    --corner $(CROSSINGS) -j 2 --out build/crossings/mismatch

@@ -31,12 +31,12 @@ save v(clk) v(pd) v(bs) v(xfix.xdut.v1p) v(xfix.xdut.v1n) v(xfix.xdut.v2p) v(xfi
 
 * positive half scale
 tran 20n 1.12m 0 50n
-wrdata wakeup_pos.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp)-v(xfix.xdut.v1p) v(xfix.xdut.xint1.ldn)-v(xfix.xdut.v1n)
+wrdata wakeup_pos.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp)-v(xfix.xdut.v1p) v(xfix.xdut.xint1.ldn)-v(xfix.xdut.v1n) v(xfix.xdut.v1p) v(xfix.xdut.v1n)
 
 * negative half scale
 alter vsp dc = 0.05
 alter vsn dc = 0.15
 tran 20n 1.12m 0 50n
-wrdata wakeup_neg.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp)-v(xfix.xdut.v1p) v(xfix.xdut.xint1.ldn)-v(xfix.xdut.v1n)
+wrdata wakeup_neg.dat v(clk) v(pd) v(bs) v(xfix.xdut.v1p)-v(xfix.xdut.v1n) v(xfix.xdut.v2p)-v(xfix.xdut.v2n) v(xfix.xdut.xint1.ldp)-v(xfix.xdut.v1p) v(xfix.xdut.xint1.ldn)-v(xfix.xdut.v1n) v(xfix.xdut.v1p) v(xfix.xdut.v1n)
 .endc
 .end

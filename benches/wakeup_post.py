@@ -17,10 +17,10 @@ HALF_SCALE = {"pos": 0.5, "neg": -0.5}
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settle, density, swing1, swing2, headroom, wrong = {}, {}, [], [], [], 0
+    settle, density, swing1, swing2, headroom, peak, wrong = {}, {}, [], [], [], [], 0
     for name, share in HALF_SCALE.items():
-        columns = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 8)
-        time, clock, power_down, bitstream, int1, int2, load_p, load_n = columns
+        columns = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 10)
+        time, clock, power_down, bitstream, int1, int2, load_p, load_n, int1_p, int1_n = columns
         bits, edges, release = bits_after_release(time, clock, power_down, bitstream, vdd, FIRST_WINDOW_S, 2 * WINDOW_BITS)
         settle[name] = settle_error_pct(bits, 0, WINDOW_BITS)
         density[name] = density_error_pct(bits, 0, 2 * WINDOW_BITS, share)
@@ -28,6 +28,8 @@ def main():
         swing1.append(np.abs(int1[awake]).max())
         swing2.append(np.abs(int2[awake]).max())
         headroom.append(min(load_p[awake].min(), load_n[awake].min()))
+        released = time >= release
+        peak.append(max(int1_p[released].max(), int1_n[released].max()))
         wrong += wrong_decisions(time, int2, edges, bits)
         print(f"settle_{name}_pct = {settle[name]:.4f}")
         print(f"density_{name}_pct = {density[name]:.4f}")
@@ -38,6 +40,8 @@ def main():
     print(f"int1_swing_v = {max(swing1):.4f}")
     print(f"int2_swing_v = {max(swing2):.4f}")
     print(f"int1_load_vds_v = {min(headroom):.4f}")
+    print(f"int1_peak_v = {max(peak):.4f}")
+    print(f"int1_peak_margin_v = {vdd - max(peak):.4f}")
     print(f"wrong_decisions = {wrong}")
 
 

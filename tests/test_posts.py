@@ -78,6 +78,52 @@ def test_sine_post_refuses_a_record_of_another_length(tmp_path):
     assert "clock edges" in result.stderr
 
 
+def write_wakeup_record(path, share, peaks, period=1 / 256e3, release=10e-6, vdd=1.8, steps=8):
+    # a fixed bit pattern of the half-scale density, int2 holding 20 mV of
+    # each bit's sign, int1 outputs at 1.2 V with a 2.5 V spike in
+    # power-down and one peak per output 30 us after release
+    clocks = 300
+    pattern = np.array([1.0, 1.0, 1.0, 0.0]) if share > 0 else np.array([0.0, 0.0, 0.0, 1.0])
+    bits = np.resize(pattern, clocks)
+    edges = release + period / 4 + period * np.arange(clocks)
+    time = np.arange(0.0, edges[-1] + period, period / steps)
+    clock = np.where((time >= edges[0]) & (((time - edges[0]) % period) < period / 2), vdd, 0.0)
+    power_down = np.where(time < release, vdd, 0.0)
+    own = np.clip(np.floor((time - edges[0] + period / 2) / period).astype(int), 0, clocks - 1)
+    shown = np.clip(np.floor((time - edges[0] - period / 2) / period).astype(int), 0, clocks - 1)
+    bitstream = np.where(time >= edges[0] + period / 2, vdd * bits[shown], 0.0)
+    int2 = 0.02 * (2 * bits[own] - 1)
+    outputs = {}
+    for side in ("p", "n"):
+        level = np.full(time.size, 1.2)
+        level[time.size // 200] = 2.5
+        level[np.searchsorted(time, release + 30e-6)] = peaks[side]
+        outputs[side] = level
+    load = np.full(time.size, 0.3)
+    table = [time, clock, power_down, bitstream, outputs["p"] - outputs["n"], int2, load, load, outputs["p"], outputs["n"]]
+    np.savetxt(path, np.column_stack(table))
+
+
+@pytest.mark.parametrize(
+    "pos_peaks, neg_peaks, peak",
+    [
+        ({"p": 1.9, "n": 1.3}, {"p": 1.3, "n": 1.6}, 1.9),
+        ({"p": 1.3, "n": 1.6}, {"p": 1.3, "n": 1.9}, 1.9),
+        ({"p": 1.45, "n": 1.3}, {"p": 1.3, "n": 1.25}, 1.45),
+    ],
+)
+def test_wakeup_post_takes_the_highest_int1_output_after_release(tmp_path, pos_peaks, neg_peaks, peak):
+    write_wakeup_record(tmp_path / "wakeup_pos.dat", 0.5, pos_peaks)
+    write_wakeup_record(tmp_path / "wakeup_neg.dat", -0.5, neg_peaks)
+    result = run_post("wakeup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["int1_peak_v"] == pytest.approx(peak, abs=1e-4)
+    assert values["int1_peak_margin_v"] == pytest.approx(1.8 - peak, abs=1e-4)
+    assert values["density_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert values["wrong_decisions"] == 0
+
+
 def write_hd3_record(path, columns, periods=2.0, start=0.5e-3):
     # eight points a DAC period; the DAC's chopping rides on every current
     step = 1.0 / (128e3 * 8)

@@ -73,16 +73,7 @@ xmcp   OUTN VCAS FP   VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80
 xmcn   OUTP VCAS FN   VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as xmcp
 xmcasm VCAS ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the replica
 xmcasr VCAS VCAS CASS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=8 ad=1.83 as=1.83 pd=13.18 ps=13.18  $ cascode at 1/6.35 the width
-xrcas  CASS CASB VSS sky130_fd_pr__res_high_po w=0.35 l=650  $ 650 kOhm sets the folding nodes near 0.65 V
-
-* Power-down hold
-* In power-down xmcash holds VCAS about a threshold below VDD, and the
-* cascodes tie both outputs to the folding nodes, which the DAC holds near
-* VREFN. Left floating, the outputs sat at VDD and were lifted above it at
-* release by int2's input gates as int2's tails and loads came up. xmcasx
-* opens the replica in power-down, so the hold draws only leakage.
-xmcash VDD  ISNK VCAS VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off once ISNK is below VCAS
-xmcasx CASB ISRC VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ISRC is 0 in power-down, 5 mV at 1 uA
+xrcas  CASS VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=650  $ 650 kOhm sets the folding nodes near 0.65 V
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -120,12 +111,7 @@ xc1b   OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ other half, plates sw
 * Common-mode feedback
 * ---------------------------------------------------------------------------
 * Reference leg
-* The mirror's gate is fed through 2 MOhm, which with its own gate
-* averages out the 4 us line boost at release. Following the boosted line,
-* VREF came within 0.1 V of VDD and the CMFB drove the outputs there.
-xrreff1 ISNK REFM VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 MOhm, no DC current
-xrreff2 REFM REFG VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ second half
-xmrefm VREF REFG VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the reference
+xmrefm VREF ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the reference
 xrref  VREF VBC  VSS sky130_fd_pr__res_high_po w=0.35 l=410  $ 410 kOhm above the diode
 xmrefd VBC  VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for the sense tails
 
@@ -182,7 +168,6 @@ Cw_SKP  SKP  VSS 2f
 Cw_SKN  SKN  VSS 2f
 Cw_VCAS VCAS VSS 5f
 Cw_CASS CASS VSS 2f
-Cw_CASB CASB VSS 1f
 Cw_LDP  LDP  VSS 2f
 Cw_LDN  LDN  VSS 2f
 Cw_CMI  CMI  VSS 5f
@@ -191,8 +176,6 @@ Cw_CMX  CMX  VSS 2f
 Cw_CMY  CMY  VSS 2f
 Cw_CMZ  CMZ  VSS 2f
 Cw_VREF VREF VSS 3f
-Cw_REFM REFM VSS 3f
-Cw_REFG REFG VSS 2f
 Cw_VBC  VBC  VSS 3f
 Cw_DA   DA   VSS 2f
 Cw_DB   DB   VSS 2f

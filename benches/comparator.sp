@@ -79,7 +79,7 @@ Vinn   inns   0      0.1
 Relp   inps   inp    10k
 Reln   inns   inn    10k
 Xbias  vdd 0 pdi pdb isnk1 isrc1 isnk2 isrc2           figlin_bias
-Xint1  vdd 0 inp inn v1p v1n fp fn cm1 cm1 isnk1 isrc1 figlin_int1
+Xint1  vdd 0 inp inn v1p v1n fp fn cm1 cm1 isnk1 isrc1 pdb figlin_int1
 Xint2  vdd 0 v1p v1n o2p o2n cm2 cm2 isnk2 isrc2       figlin_int2
 Co2p   o2p    0      110f
 Co2n   o2n    0      110f

@@ -47,7 +47,7 @@ Reln   sn       inn 10k
 * ---------------------------------------------------------------------------
 * The join current is half the differential output current.
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
-Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1i isrc1 figlin_int1
+Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1i isrc1 pdb figlin_int1
 Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
 Vjoin  outp     outn 0
 

@@ -41,7 +41,7 @@ Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Vfcm   fcm      0 {vcm}
 Relfp  fcm      finp 10k
 Relfn  fcm      finn 10k
-Xfold  vdd 0 finp finn foutp foutn ffp ffn fcm1 fcm1 isnk1 isrc1 figlin_int1
+Xfold  vdd 0 finp finn foutp foutn ffp ffn fcm1 fcm1 isnk1 isrc1 pdb figlin_int1
 Xdacf  vdd 0 vrefp vrefn d pd ffp ffn                    figlin_dac
 Ilin   ffp      ffn SIN(0 {iline} {fin})
 Vjoinf foutp    foutn 0

@@ -36,7 +36,7 @@ Reln   sn       inn 10k
 * First integrator with its neighbours
 * ---------------------------------------------------------------------------
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
-Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1 isrc1 figlin_int1
+Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1 isrc1 pdb figlin_int1
 Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
 Xint2  vdd 0 outp outn v2p v2n cm2 cm2 isnk2 isrc2       figlin_int2
 

@@ -34,7 +34,7 @@ Rd    d_s   dd    1k
 
 Xctl  vdd 0 clk pd clkc clkd pdi pdb                     figlin_ctl
 Xbias vdd 0 pdi pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
-Xint1 vdd 0 inp inn v1p v1n fp fn cm1 cm1 isnk1 isrc1    figlin_int1
+Xint1 vdd 0 inp inn v1p v1n fp fn cm1 cm1 isnk1 isrc1 pdb    figlin_int1
 Xdac  vdd 0 vrefp vrefn dd pdi fp fn                     figlin_dac
 
 * DC servo on int1's differential output

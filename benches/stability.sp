@@ -48,7 +48,7 @@ Gsrvn 0 fn v2n v2p {servo}
 * ---------------------------------------------------------------------------
 Xctl  vdd 0 clk pd clkc clkd pdi pdb                     figlin_ctl
 Xbias vdd 0 pdi pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
-Xint1 vdd 0 inp inn v1p v1n fp fn cm1o cm1i isnk1 isrc1  figlin_int1
+Xint1 vdd 0 inp inn v1p v1n fp fn cm1o cm1i isnk1 isrc1 pdb  figlin_int1
 Xint2 vdd 0 v1p v1n v2p v2n cm2o cm2i isnk2 isrc2        figlin_int2
 Xcmp  vdd 0 v2p v2n clkc clkd pdi q                      figlin_cmp
 Xdac  vdd 0 vrefp vrefn d park fp fn                     figlin_dac

@@ -8,7 +8,7 @@ Xctl   VDD VSS CLK PD clkc clkd pdi pdb                    figlin_ctl
 Xbias  VDD VSS pdi pdb isnk1 isrc1 isnk2 isrc2             figlin_bias
 
 * loop filter
-Xint1  VDD VSS INP INN v1p v1n fp fn cm1 cm1 isnk1 isrc1   figlin_int1
+Xint1  VDD VSS INP INN v1p v1n fp fn cm1 cm1 isnk1 isrc1 pdb   figlin_int1
 Xint2  VDD VSS v1p v1n v2p v2n cm2 cm2 isnk2 isrc2         figlin_int2
 
 * quantiser and feedback

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * figlin_int1.spice : harmonic-cancelled first transconductor and integrator
 * ---------------------------------------------------------------------------
-.subckt figlin_int1 VDD VSS INP INN OUTP OUTN FP FN CMO CMI ISNK ISRC
+.subckt figlin_int1 VDD VSS INP INN OUTP OUTN FP FN CMO CMI ISNK ISRC PDB
 
 * ---------------------------------------------------------------------------
 * Input divider
@@ -71,9 +71,19 @@ xrskn  SKN  VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ as xrskp
 * differential output down.
 xmcp   OUTN VCAS FP   VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ L=8 for output resistance
 xmcn   OUTP VCAS FN   VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as xmcp
-xmcasm VCAS ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the replica
+xmcasm VCAS REFG VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit on the filtered gate, 1 uA into the replica
 xmcasr VCAS VCAS CASS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=8 ad=1.83 as=1.83 pd=13.18 ps=13.18  $ cascode at 1/6.35 the width
-xrcas  CASS VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=650  $ 650 kOhm sets the folding nodes near 0.65 V
+xrcas  CASS CASB VSS sky130_fd_pr__res_high_po w=0.35 l=650  $ 650 kOhm sets the folding nodes near 0.65 V
+
+* Power-down hold
+* In power-down the outputs would float at VDD, and at release int2's input
+* gates lift them above VDD as int2's tails and loads come up. xmcash holds
+* VCAS a threshold below VDD, so the cascodes tie both outputs to the
+* folding nodes, which the DAC holds near VREFN. xmcasx opens the replica
+* and xmcmpd holds the load gates at VDD, so the hold draws only leakage.
+xmcash VDD  ISNK VCAS VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off once ISNK is below VCAS
+xmcasx CASB ISRC VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ISRC is 0 in power-down, 5 mV at 1 uA
+xmcmpd CMI  PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ load gates at VDD in power-down
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -111,7 +121,13 @@ xc1b   OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ other half, plates sw
 * Common-mode feedback
 * ---------------------------------------------------------------------------
 * Reference leg
-xmrefm VREF ISNK VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the reference
+* The reference and cascode mirrors take ISNK through 2 MOhm, which with
+* their gates averages out the 4 us line boost at release. On the boosted
+* line VREF came within 0.1 V of VDD, the CMFB drove the outputs there, and
+* VCAS rose above VDD.
+xrreff1 ISNK REFM VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 MOhm, no DC current
+xrreff2 REFM REFG VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ second half
+xmrefm VREF REFG VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the reference
 xrref  VREF VBC  VSS sky130_fd_pr__res_high_po w=0.35 l=410  $ 410 kOhm above the diode
 xmrefd VBC  VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for the sense tails
 

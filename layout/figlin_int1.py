@@ -130,42 +130,66 @@ def tap(sheet, kind, x, net, height):
     return [Pin(net, x + 0.4, -0.585, "down")], x + 0.8
 
 
-# res_high_po of 0.35 um folded into runs, with the kit's 2 um heads at both
-# ends. Magic counts each corner square of a fold as half a square, so a fold
-# adds one pitch to the extracted length.
-def resistor(sheet, x, length, runs, pitch):
-    run = snap((length - (runs - 1) * pitch) / runs)
+# res_high_po folded into runs, with the kit's 2 um heads at both ends. Magic
+# counts each corner square of a fold as half a square, so a fold adds one
+# pitch to the extracted length.
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_SPACE  = 0.65
+HEAD       = 2.0
+HEAD_PITCH = 0.71
+
+
+def resistor(sheet, x, width, run, runs):
+    half = width / 2
+    pitch = width + RES_SPACE
     for layer in ("poly", "polyres"):
         for n in range(runs):
-            sheet.box(layer, x + n * pitch - 0.175, 0, x + n * pitch + 0.175, run)
+            sheet.box(layer, x + n * pitch - half, 0, x + n * pitch + half, run)
         for n in range(runs - 1):
-            low, high = (run, run + 0.35) if n % 2 == 0 else (-0.35, 0)
-            sheet.box(layer, x + n * pitch - 0.175, low, x + (n + 1) * pitch + 0.175, high)
+            low, high = (run, run + width) if n % 2 == 0 else (-width, 0)
+            sheet.box(layer, x + n * pitch - half, low, x + (n + 1) * pitch + half, high)
+
+    # heads, one 0.19 x 2 um contact column per 0.71 um of width as in the kit's cells
     end = x + (runs - 1) * pitch
-    ends = [(x, -2.0, 0), (end, run, run + 2.0) if runs % 2 else (end, -2.0, 0)]
+    ends = [(x, -HEAD, 0), (end, run, run + HEAD) if runs % 2 else (end, -HEAD, 0)]
+    columns = max(1, int((width + 0.1) / HEAD_PITCH))
+    metal = max(half, 0.2)
     for cx, low, high in ends:
-        sheet.box("poly", cx - 0.175, low - 0.08, cx + 0.175, high + 0.08)
-        sheet.box("licon", cx - 0.095, low, cx + 0.095, high)
-        sheet.box("li", cx - 0.175, low - 0.08, cx + 0.175, high + 0.08)
-        for y in cuts(low, high, 0.17, 0.36):
-            sheet.square("mcon", cx, y, 0.17)
-        sheet.box("met1", cx - 0.2, low - 0.05, cx + 0.2, high + 0.05)
-    return [(snap(cx), snap((low + high) / 2)) for cx, low, high in ends], run
+        sheet.box("poly", cx - half, low - 0.08, cx + half, high + 0.08)
+        for n in range(columns):
+            offset = (n - (columns - 1) / 2) * HEAD_PITCH
+            sheet.box("licon", cx + offset - 0.095, low, cx + offset + 0.095, high)
+        sheet.box("li", cx - half, low - 0.08, cx + half, high + 0.08)
+        for mx in cuts(cx - half, cx + half, 0.17, 0.36):
+            for y in cuts(low, high, 0.17, 0.36):
+                sheet.square("mcon", mx, y, 0.17)
+        sheet.box("met1", cx - metal, low - 0.05, cx + metal, high + 0.05)
+    return [(snap(cx), snap((low + high) / 2)) for cx, low, high in ends]
 
 
-def resistor_bank(sheet, x, parts, pitch=1.0):
-    """parts: (net_a, net_b, runs, length), net_a at the bottom of the first run."""
-    pins, start, top = [], x, 0.0
-    for net_a, net_b, runs, length in parts:
-        (first, last), run = resistor(sheet, x, length, runs, pitch)
+def resistor_bank(sheet, x, width, parts):
+    """parts: (net_a, net_b, runs, length), net_a at the bottom of the first run.
+    A part of length None is a dummy with the runs of the longest part."""
+    if width not in RES_WIDTHS:
+        raise SystemExit(f"res_high_po has no {width} um width")
+    pitch = width + RES_SPACE
+    runs_of = {n: snap((length - (runs - 1) * pitch) / runs) for n, (*_, runs, length) in enumerate(parts) if length}
+    tallest = max(runs_of.values())
+    pins, start, low, high = [], x, 0.0, tallest
+    for n, (net_a, net_b, runs, length) in enumerate(parts):
+        run = runs_of.get(n, tallest)
+        first, last = resistor(sheet, x, width, run, runs)
         pins += [Pin(net_a, *first, "down"), Pin(net_b, *last, "up" if runs % 2 else "down")]
+        low = min(low, -HEAD - 0.08, -width if runs > 2 else 0)
+        high = max(high, run + (HEAD + 0.08 if runs % 2 else 0), run + width if runs > 1 else 0)
         x += runs * pitch + 0.5
-        top = max(top, run)
-    x -= pitch + 0.5
-    sheet.box("rpm", start - 0.635, -2.28, x + 0.635, top + 2.28)
-    sheet.box("psdm", start - 0.285, -2.19, x + 0.285, top + 2.19)
-    sheet.box("npc", start - 0.27, -2.175, x + 0.27, top + 2.175)
-    return pins, x + 0.635
+    x -= RES_SPACE + 0.5
+    left, right = start - width / 2, x - width / 2
+
+    # implants around the whole bank
+    for layer, side, end in (("rpm", 0.46, 0.2), ("psdm", 0.11, 0.11), ("npc", 0.095, 0.095)):
+        sheet.box(layer, left - side, low - end, right + side, high + end)
+    return pins, right + 0.46
 
 
 # cap_mim_m3_1 with both plates brought out on met4 tabs
@@ -209,7 +233,7 @@ def draw_row(sheet, entries, x=0.0, spacing=1.2):
             found, x = tap(sheet, kind, x, net, height)
             extent = (start, -0.29, x, height + 0.29)
         elif entry[0] == "res":
-            found, x = resistor_bank(sheet, x, entry[1])
+            found, x = resistor_bank(sheet, x, entry[1], entry[2])
             well, extent = None, None
         elif entry[0] == "mim":
             _, size, top_net, bottom_net, way = entry
@@ -255,11 +279,8 @@ def floorplan():
     rows.append([*tapped("p", "VSS", None, [dummy("n", 11, 20, "VSS"), *half, unit("n", 8, 20, "SRCS", "ISRC", "ISRC"),
                                             *half, dummy("n", 11, 20, "VSS")]),
                  ("gap", 2.0),
-                 ("res", [("VSS", "VSS", 4, 74), ("INP", "DIVP", 4, 74), ("DIVP", "DIVM", 4, 74),
-                          ("DIVM", "DIVN", 4, 74), ("DIVN", "INN", 4, 74), ("VSS", "VSS", 4, 74)]),
-                 ("gap", 2.0),
-                 ("res", [("VSS", "VSS", 2, 31), ("SKP", "VSS", 2, 31), ("SKN", "VSS", 2, 31),
-                          ("LDP", "VDD", 2, 31), ("LDN", "VDD", 2, 31), ("VSS", "VSS", 2, 31)])])
+                 ("res", 0.35, [("VSS", "VSS", 4, 74), ("INP", "DIVP", 4, 74), ("DIVP", "DIVM", 4, 74),
+                                ("DIVM", "DIVN", 4, 74), ("DIVN", "INN", 4, 74), ("VSS", "VSS", 4, 74)])])
 
     # cascodes, their replica, the CMFB NMOS, and the bias resistor strings
     cas_p = unit("n", 10, 8, "FP", "VCAS", "OUTN")
@@ -274,7 +295,7 @@ def floorplan():
         unit("n", 1, 4, "VSS", "OUTP", "WAKE"), unit("n", 1, 4, "VSS", "OUTN", "WAKE"),
         unit("n", 0.42, 4, "VSS", "WAKE", "CMI")]),
                  ("gap", 2.0),
-                 ("res", [("SRCS", "VSS", 19, 349), ("CASS", "VSS", 35, 650), ("VREF", "VBC", 22, 410)])])
+                 ("res", 0.35, [("SRCS", "VSS", 19, 349), ("CASS", "VSS", 35, 650), ("VREF", "VBC", 22, 410)])])
 
     # tail units in two rows around the diode and the auxiliary tail, then the
     # CMFB PMOS, all in VDD wells
@@ -306,7 +327,9 @@ def floorplan():
 
     # C1 as interleaved antiparallel halves, and the CMFB Miller capacitors
     rows.append([("mim", 50, "OUTP", "OUTN", "up"), ("mim", 50, "OUTN", "OUTP", "up"),
-                 ("mim", 50, "OUTP", "OUTN", "up"), ("mim", 50, "OUTN", "OUTP", "up"), ("mim", 22, "OUTP", "CMO", "up")])
+                 ("mim", 50, "OUTP", "OUTN", "up"), ("mim", 50, "OUTN", "OUTP", "up"), ("mim", 22, "OUTP", "CMO", "up"),
+                 ("res", 2.85, [("VSS", "VSS", 1, None), ("SKP", "VSS", 5, 278), ("SKN", "VSS", 5, 278),
+                                ("LDP", "VDD", 5, 278), ("LDN", "VDD", 5, 278), ("VSS", "VSS", 1, None)])])
     rows.append([("mim", 50, "OUTN", "OUTP", "down"), ("mim", 50, "OUTP", "OUTN", "down"),
                  ("mim", 50, "OUTN", "OUTP", "down"), ("mim", 50, "OUTP", "OUTN", "down"), ("mim", 22, "OUTN", "CMO", "down")])
     return rows
@@ -398,7 +421,7 @@ def _nets(entry):
     if entry[0] == "tap":
         return (entry[2],)
     if entry[0] == "res":
-        return [net for part in entry[1] for net in part[:2]]
+        return [net for part in entry[2] for net in part[:2]]
     if entry[0] == "mim":
         return entry[2:4]
     return ()

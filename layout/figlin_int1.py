@@ -169,7 +169,7 @@ def resistor(sheet, x, width, run, runs):
 
 def resistor_bank(sheet, x, width, parts):
     """parts: (net_a, net_b, runs, length), net_a at the bottom of the first run.
-    A part of length None is a dummy with the runs of the longest part."""
+    A part of length None is a dummy whose runs are as tall as the tallest part's."""
     if width not in RES_WIDTHS:
         raise SystemExit(f"res_high_po has no {width} um width")
     pitch = width + RES_SPACE
@@ -272,7 +272,7 @@ def floorplan():
     rows = []
 
     # folding sinks, 8 fingers a side around the mirror input, then the divider
-    # units with dummies and the degeneration resistors, in 4 and 2 runs
+    # units with dummies in 4 runs
     sink_p = unit("n", 11, 20, "SKP", "ISRC", "FP")
     sink_n = unit("n", 11, 20, "SKN", "ISRC", "FN")
     half = [sink_p, sink_n, sink_n, sink_p, sink_p, sink_n, sink_n, sink_p]
@@ -325,7 +325,10 @@ def floorplan():
         rows.append([*tapped("n", "LDP", "LDP", [unit("p", 15, 3.5, "LDP", "CMI", "OUTP", "LDP")] * 8), ("gap", 3.0),
                      *tapped("n", "LDN", "LDN", [unit("p", 15, 3.5, "LDN", "CMI", "OUTN", "LDN")] * 8)])
 
-    # C1 as interleaved antiparallel halves, and the CMFB Miller capacitors
+    # C1 as interleaved antiparallel halves, the CMFB Miller capacitors, and
+    # the sink and load degeneration resistors as one matched group
+    # Each dummy is a single run, which is all that the outer runs of SKP and
+    # LDN need as a neighbour, to keep the group narrow.
     rows.append([("mim", 50, "OUTP", "OUTN", "up"), ("mim", 50, "OUTN", "OUTP", "up"),
                  ("mim", 50, "OUTP", "OUTN", "up"), ("mim", 50, "OUTN", "OUTP", "up"), ("mim", 22, "OUTP", "CMO", "up"),
                  ("res", 2.85, [("VSS", "VSS", 1, None), ("SKP", "VSS", 5, 278), ("SKN", "VSS", 5, 278),

@@ -130,6 +130,15 @@ def test_bits_read_after_the_falling_edge():
     assert list(bits[1:]) == pattern[:31]
 
 
+def test_bits_read_after_the_retiming_delay():
+    # the DAC edge falls 0.055 to 0.088 of a period after the clock over the corners
+    pattern = [1, 0, 0, 1, 1, 1, 0, 1] * 8
+    for delay in (0.055, 0.073, 0.088, 0.1):
+        time, clock, power_down, bitstream = synthetic_run(pattern, delay=delay)
+        bits, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
+        assert list(bits) == pattern[:32]
+
+
 def test_bits_after_release_need_one_release_and_enough_edges():
     time, clock, power_down, bitstream = synthetic_run([1, 0] * 16)
     with pytest.raises(RecordError):

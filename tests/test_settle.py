@@ -118,9 +118,10 @@ def test_bits_after_release_keep_order_and_start():
     assert list(later) == pattern[2:18]
 
 
-def test_bits_read_after_the_falling_edge():
+def test_bits_read_after_the_dac_edge():
+    # a retiming edge just after the sampling edge, or near the falling edge
     pattern = [0, 1, 1, 0, 1, 0, 0, 0] * 8
-    for delay in (0.45, 0.5, 0.55, 0.7):
+    for delay in (0.055, 0.073, 0.088, 0.1, 0.45, 0.5, 0.55, 0.7):
         time, clock, power_down, bitstream = synthetic_run(pattern, delay=delay)
         bits, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
         assert list(bits) == pattern[:32]
@@ -128,15 +129,6 @@ def test_bits_read_after_the_falling_edge():
     time, clock, power_down, bitstream = synthetic_run(pattern, delay=0.8)
     bits, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
     assert list(bits[1:]) == pattern[:31]
-
-
-def test_bits_read_after_the_retiming_delay():
-    # the DAC edge falls 0.055 to 0.088 of a period after the clock over the corners
-    pattern = [1, 0, 0, 1, 1, 1, 0, 1] * 8
-    for delay in (0.055, 0.073, 0.088, 0.1):
-        time, clock, power_down, bitstream = synthetic_run(pattern, delay=delay)
-        bits, _, _ = bits_after_release(time, clock, power_down, bitstream, 1.8, 0.0, 32)
-        assert list(bits) == pattern[:32]
 
 
 def test_bits_after_release_need_one_release_and_enough_edges():

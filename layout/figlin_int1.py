@@ -41,7 +41,7 @@ BUS_PITCH   = 0.9
 TRUNK_PITCH = 1.2
 TRUNK_WIDTH = 0.6
 TAB_WIDTH   = 1.0
-PORTS       = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "FP", "FN", "CMO", "CMI", "ISNK", "ISRC"]
+PORTS       = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "FP", "FN", "CMO", "CMI", "ISNK", "ISRC", "PDB"]
 
 
 def snap(value):
@@ -282,12 +282,13 @@ def floorplan():
                  ("res", 0.35, [("VSS", "VSS", 4, 74), ("INP", "DIVP", 4, 74), ("DIVP", "DIVM", 4, 74),
                                 ("DIVM", "DIVN", 4, 74), ("DIVN", "INN", 4, 74), ("VSS", "VSS", 4, 74)])])
 
-    # cascodes, their replica, the CMFB NMOS, and the bias resistor strings
+    # cascodes, their replica and its power-down hold, the CMFB NMOS, and the
+    # bias resistor strings
     cas_p = unit("n", 10, 8, "FP", "VCAS", "OUTN")
     cas_n = unit("n", 10, 8, "FN", "VCAS", "OUTP")
     rows.append([*tapped("p", "VSS", None, [
         dummy("n", 10, 8, "VSS"), cas_p, cas_n, cas_n, cas_p, cas_p, cas_n, cas_n, cas_p, dummy("n", 10, 8, "VSS"),
-        unit("n", 6.3, 8, "CASS", "VCAS", "VCAS"),
+        unit("n", 6.3, 8, "CASS", "VCAS", "VCAS"), unit("n", 1, 1, "VCAS", "ISNK", "VDD"), unit("n", 2, 1, "VSS", "ISRC", "CASB"),
         unit("n", 2, 10, "VSS", "VBC", "VBC"), unit("n", 2, 10, "VSS", "VBC", "DA"), unit("n", 2, 10, "VSS", "VBC", "DB"),
         unit("n", 1, 20, "DA", "OUTP", "CMX"), unit("n", 1, 20, "DA", "VREF", "CMY"),
         unit("n", 1, 20, "DB", "OUTN", "CMX"), unit("n", 1, 20, "DB", "VREF", "CMY"),
@@ -295,15 +296,15 @@ def floorplan():
         unit("n", 1, 4, "VSS", "OUTP", "WAKE"), unit("n", 1, 4, "VSS", "OUTN", "WAKE"),
         unit("n", 0.42, 4, "VSS", "WAKE", "CMI")]),
                  ("gap", 2.0),
-                 ("res", 0.35, [("SRCS", "VSS", 19, 349), ("CASS", "VSS", 35, 650), ("VREF", "VBC", 22, 410)])])
+                 ("res", 0.35, [("SRCS", "VSS", 19, 349), ("CASS", "CASB", 35, 650), ("VREF", "VBC", 22, 410)])])
 
     # tail units in two rows around the diode and the auxiliary tail, then the
-    # CMFB PMOS, all in VDD wells
-    tail = lambda drain: unit("p", 20, 8, "VDD", "ISNK", drain, "VDD")
+    # CMFB PMOS and the load-gate hold, all in VDD wells
+    tail = lambda drain, gate="ISNK": unit("p", 20, 8, "VDD", gate, drain, "VDD")
     spare = dummy("p", 20, 8, "VDD", "VDD")
-    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("SA"), tail("VCAS"), tail("SP"), tail("SP"), spare,
-                                           unit("p", 1, 8, "VDD", "ISNK", "WAKE", "VDD")]))
-    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("VREF"), tail("ISNK"), tail("SP"), tail("SP"), spare,
+    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("SA"), tail("VCAS", "REFG"), tail("SP"), tail("SP"), spare,
+                                           unit("p", 1, 8, "VDD", "ISNK", "WAKE", "VDD"), unit("p", 1, 0.5, "VDD", "PDB", "CMI", "VDD")]))
+    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("VREF", "REFG"), tail("ISNK"), tail("SP"), tail("SP"), spare,
                                            unit("p", 10, 10, "VDD", "CMX", "CMX", "VDD"), unit("p", 10, 10, "VDD", "CMY", "CMY", "VDD"),
                                            unit("p", 5, 10, "VDD", "CMX", "CMO", "VDD"), unit("p", 5, 10, "VDD", "CMY", "CMZ", "VDD")]))
 
@@ -319,6 +320,9 @@ def floorplan():
         rows.append([*tapped("n", "SP", "SPL", [dummy("p", 10, 20, "SP", "SPL"), *left]), ("gap", 2.0),
                      *tapped("n", "SA", "SA", [aux]), ("gap", 2.0),
                      *tapped("n", "SP", "SPR", [*right, dummy("p", 10, 20, "SP", "SPR")])])
+
+    # mirror gate filter, 2 MOhm in two halves, beside the lower input row
+    rows[-2] += [("gap", 2.0), ("res", 0.35, [("ISNK", "REFM", 56, 1000), ("REFM", "REFG", 56, 1000)])]
 
     # loads, four rows of 8 fingers of 15 um a side in wells tied to LDP and LDN
     for _ in range(4):

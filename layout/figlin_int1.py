@@ -114,7 +114,7 @@ def mos(sheet, kind, x, w, l, source, gate, drain):
             sheet.square("mcon", cx, (low + high) / 2, 0.17)
         edge = -0.035 if sign < 0 else l + 0.035
         sheet.box("met1", min(x, middle - 0.2) - 0.1, edge, max(x + w, middle + 0.2) + 0.1, edge + sign * 0.9)
-    return [Pin(source, middle, -0.585, "down"), Pin(drain, middle, l + 0.585, "up"), Pin(gate, x + w + 0.385, l - 0.35, "up")], x + w + 0.57
+    return [Pin(source, middle, -0.585, "down"), Pin(drain, middle, l + 0.585, "up"), Pin(gate, x + w + 0.385, max(l - 0.35, l / 2), "up")], x + w + 0.57
 
 
 def tap(sheet, kind, x, net, height):

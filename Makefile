@@ -24,7 +24,7 @@ setup:
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: setup build/gds/figlin_int1.gds
+layout: build/gds/figlin_int1.gds
 
 build/gds/figlin_int1.gds: layout/figlin_int1.py
 	$(LAYOUT_PYTHON) layout/figlin_int1.py $@

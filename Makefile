@@ -60,16 +60,23 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, because the modulator's single sine
+# transient leaves most cores idle for its last twenty minutes.
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, log in build/signoff-$$name.log"; \
+	    ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    status=$${PIPESTATUS[0]}; \
-	    last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	    case "$$last" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) exit 1;; esac; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
+	    cat build/signoff-$$name.log; \
+	    last=$$(tail -n 1 build/signoff-$$name.log); \
+	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	    [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -39,12 +39,14 @@ clock periods) keeps the loop stable with that delay.
 
 ## 2. Results
 
-The table below gives every row of the specification. Figures come from the
-schematics (transistor netlists with junction areas and wire loads), run by
-`signoff sim signoff/figlin.toml BENCH --corner CORNER` on the files of this
-commit. No layout is drawn yet, so no figure comes from an extracted layout,
-and the model is not built yet. Noise is a `.noise` estimate, because ngspice
-has no periodic noise analysis and its devices are silent in transient.
+The table below gives every row of the specification and of the project.
+Every bench simulates the extracted layout of the first integrator
+(figlin_int1) and the schematics of the other blocks (transistor netlists
+with junction areas and wire loads). The Source column names the extracted
+layout where the row's figure is set by int1 alone, and "extracted int1"
+where the whole modulator ran with it. The model is not built yet. Noise is
+a `.noise` estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
 The figures are those of the clean-clone CI run of commit 1ef6960 (`make test`,
 whole `signoff run signoff/figlin.toml`), at the corners each row names plus
@@ -88,8 +90,8 @@ Other figures that the benches print, from the same run, are listed below.
 | int2 peak differential swing at half scale (V) | 0.42 | 0.33 | 0.67 | 0.66 |
 | BS in power-down (V) | 0.0 | 0.0 | 0.0 | 0.0 |
 
-No row comes from an extracted layout or from the model yet. The unmet
-and unbuilt items, with their reasons, stand in `signoff/pending`.
+No row comes from the model yet. The unmet and unbuilt items, with their
+reasons, stand in `signoff/pending`.
 
 The whole-modulator benches (sine, wakeup and current) run at a truncation
 tolerance of trtol=3 with chgtol=1e-16. At ngspice's defaults the transient

@@ -42,9 +42,7 @@ clock periods) keeps the loop stable with that delay.
 The table below gives every row of the specification and of the project.
 Every bench simulates the extracted layout of the first integrator
 (figlin_int1) and the schematics of the other blocks (transistor netlists
-with junction areas and wire loads). The Source column names the extracted
-layout where the row's figure is set by int1 alone, and "extracted int1"
-where the whole modulator ran with it. The model is not built yet. Noise is
+with junction areas and wire loads). The model is not built yet. Noise is
 a `.noise` estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 

@@ -31,7 +31,7 @@ def record_length(time, clock, vdd, requested):
     return clocks, int(tone_bin)
 
 
-def plot(levels, path, sndr):
+def plot(levels, path, title):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -45,7 +45,7 @@ def plot(levels, path, sndr):
     axes.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("dBFS")
-    axes.set_title(f"Bitstream spectrum, -12 dBFS at 250 Hz, {levels.size} clocks at tt: SNDR {sndr:.1f} dB", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.set_ylim(-160, 10)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -72,7 +72,7 @@ def main():
     print(f"int1_swing_v = {np.abs(int1[awake]).max():.4f}")
     print(f"int2_swing_v = {np.abs(int2[awake]).max():.4f}")
     if arguments.plot:
-        plot(levels, arguments.plot, sndr)
+        plot(levels, arguments.plot, f"Bitstream spectrum, -12 dBFS at 250 Hz, {levels.size} clocks at tt: SNDR {sndr:.1f} dB")
 
 
 if __name__ == "__main__":

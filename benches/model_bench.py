@@ -2,6 +2,7 @@
 # model_bench.py : real-number model against the transistor modulator
 # ---------------------------------------------------------------------------
 import argparse
+import concurrent.futures
 import os
 import resource
 import subprocess
@@ -133,8 +134,8 @@ def dc_name(share):
     return f"dc_{'m' if share < 0 else 'p'}{abs(share) * 100:03.0f}"
 
 
-def transistor_window(folder, header, netlist, root, share, vdd, cmp_offset):
-    """Density of the 256 bits from 100 us after release, and the wrong decisions."""
+def transistor_record(folder, header, netlist, root, share, vdd):
+    """Bits of the 256 clocks from 100 us after release, their edges, and the comparator input."""
     name = dc_name(share)
     deck = deck_head(f"Figlin whole modulator at {share:+.2f} of full scale", header, netlist)
     deck += TRANSISTOR_DECK.format(root=root, volts=share * FULL_SCALE_V, record=f"{name}.dat")
@@ -143,7 +144,7 @@ def transistor_window(folder, header, netlist, root, share, vdd, cmp_offset):
     run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
     time_s, clock, power_down, bitstream, comparator = read_columns(os.path.join(folder, f"{name}.dat"), 5)
     bits, edges, _ = bits_after_release(time_s, clock, power_down, bitstream, vdd, WINDOW_START_S, WINDOW_BITS)
-    return float(bits.mean()), wrong_decisions(time_s, comparator, edges, bits, offset=cmp_offset)
+    return bits, edges, time_s, comparator
 
 
 # ---------------------------------------------------------------------------
@@ -201,24 +202,32 @@ def bench(folder, header, netlist, root, vdd):
     import model_blocks
 
     started = time.time()
-    parameters = dict(model_blocks.block_parameters(os.path.join(folder, "blocks"), header, netlist))
-    parameters["wake_settle_s"] = wake_settle(folder, header, netlist, root)
-    for key, value in parameters.items():
-        print(f"{key} = {value:.6g}")
 
-    params = os.path.join(folder, "model.params")
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    write_parameters(params, parameters, f"block parameters at corner {corner}, written by benches/model_bench.py")
-    compile_model(folder, root)
+    # The five transistor records run side by side, one thread each, while
+    # the block runs and the model take a sixth, so that the bench lasts
+    # about one record.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DC_SHARES)) as pool:
+        records = [pool.submit(transistor_record, folder, header, netlist, root, share, vdd) for share in DC_SHARES]
 
-    sndr, _ = model_sine(folder, params)
-    print(f"sndr_db = {sndr:.3f}")
+        parameters = dict(model_blocks.block_parameters(os.path.join(folder, "blocks"), header, netlist))
+        parameters["wake_settle_s"] = wake_settle(folder, header, netlist, root)
+        for key, value in parameters.items():
+            print(f"{key} = {value:.6g}")
+
+        params = os.path.join(folder, "model.params")
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        write_parameters(params, parameters, f"block parameters at corner {corner}, written by benches/model_bench.py")
+        compile_model(folder, root)
+        sndr, _ = model_sine(folder, params)
+        print(f"sndr_db = {sndr:.3f}")
+        models = [model_window(folder, params, share) for share in DC_SHARES]
+
+        windows = [record.result() for record in records]
 
     differences, wrong = [], 0
-    for share in DC_SHARES:
-        model = model_window(folder, params, share)
-        transistors, misses = transistor_window(folder, header, netlist, root, share, vdd, parameters["cmp_offset_v"])
-        wrong += misses
+    for share, model, (bits, edges, time_s, comparator) in zip(DC_SHARES, models, windows):
+        transistors = float(bits.mean())
+        wrong += wrong_decisions(time_s, comparator, edges, bits, offset=parameters["cmp_offset_v"])
         differences.append(100.0 * abs(model - transistors))
         label = dc_name(share)
         print(f"density_model_{label} = {model:.5f}")

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import model_blocks
 from measure.record import RecordError, read_columns
 from measure.settle import bits_after_release, wrong_decisions
 from measure.spectrum import bits_to_levels, sndr_db
@@ -199,8 +200,6 @@ def model_sine(folder, params):
 # Bench
 # ---------------------------------------------------------------------------
 def bench(folder, header, netlist, root, vdd):
-    import model_blocks
-
     started = time.time()
 
     # The five transistor records run side by side, one thread each, while
@@ -267,5 +266,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RecordError, KeyError, ValueError, OSError) as error:
+    except (BenchError, model_blocks.BlockError, RecordError, KeyError, ValueError, OSError) as error:
         sys.exit(f"model_bench: {error}")

@@ -226,7 +226,7 @@ module figlin_model (
     // Power-down forces BS low at once and holds the loop empty
     always @(posedge pd) power_down();
 
-    // The loop starts at release, before the first edge
+    // Bias start-up counts from release, a quarter period before the first edge
     always @(negedge pd) begin
         release_time = $realtime * 1e-9;
     end

@@ -153,11 +153,11 @@ Each leaf block is one file in `spice/`, listed below.
 ## 5. Use
 
 Two commands do all the set-up on a fresh machine. The first runs the main
-job, the whole modulator at tt with a -12 dBFS sine at 250 Hz over 2048
-clocks. It prints the SNDR and the count of wrong decisions, and writes the
-spectrum to `doc/sine_spectrum.png` (about 25 minutes of one core).
+job, the real-number model at tt with a -12 dBFS sine at 250 Hz over 65536
+clocks, with its input noise on. It prints the SNDR and draws the spectrum
+into `build/model/spectrum_tt.png`, in under a minute.
 
-    make sine
+    make model
 
 The second passes the tests, and is the command that `.ci/run` calls. It runs
 the measurement scripts' tests with pytest, then `signoff run` on each
@@ -165,12 +165,27 @@ configuration in `signoff/`, whole, and prints `signoff/pending`.
 
     make test
 
+The model takes its typical parameters from `model/figlin_params_tt.txt`,
+which `make model-params` generates from the model bench's block runs at tt
+(about 5 minutes). At every other corner, and in CI, the model bench runs its
+own block simulations first.
+
+The whole transistor modulator converts the same sine over 2048 clocks with
+`make sine` (about 25 minutes of one core). It prints the SNDR and the count
+of wrong decisions, and writes the spectrum to `doc/sine_spectrum.png`.
+
+    make sine
+
 While designing, one bench runs at one corner with
 `make bench BENCH=hd3 CORNER=tt`. `make layout` draws the first integrator
 into `build/gds/figlin_int1.gds`, and `make crossings` runs each block's
 shortest bench at the crossings of the specified ranges that are not
-corners of the sign-off (*Figlin design notes*, section 6). The same sine over 8192 clocks (the tone
-on bin 8) takes about 100 minutes of one core, and writes its spectrum to
+corners of the sign-off (*Figlin design notes*, section 6). `make decimator`
+runs the decimator's logic bench and reset test in Icarus, `make
+decimator-flow` takes it through the stock OpenROAD flow, and `make plots`
+draws the datasheet's plots from a model bench run at every corner and an
+hd3 sweep at tt. The same sine over 8192 clocks (the tone on bin 8) takes
+about 100 minutes of one core, and writes its spectrum to
 `doc/sine_long_spectrum.png`.
 
     make sine-long

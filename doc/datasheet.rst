@@ -204,12 +204,263 @@ RESULTS
 6. Real-number model
 --------------------
 
-MODEL
+The model (``model/figlin_model.sv``) integrates the loop's equations on
+real numbers in 50 fixed sub-steps of each clock period. It runs in Icarus
+Verilog (``iverilog -g2012``). Voltages and currents are differential, and
+the DAC current is that of the bit held by the flip-flop.
+
+::
+
+   int1:  C1 dv1/dt           = w (Gm1 (vin + Vos + vn) + g2 vin^2 + g3 vin^3 + Idac) - G1 v1
+   int2:  C2 (1 + Rz G2) dvc2/dt = w Gm2 v1 - G2 vc2
+          v2 = (vc2 + Rz w Gm2 v1) / (1 + Rz G2)
+   cmp:   bit = v2 > Vcmp at each rising clock edge
+   DAC:   Idac = Idac1 or Idac0, from the bit, t_dac after that edge (BS changes with it)
+   wake:  w = 1 - exp(-3 t / t_wake) from PD release, w = 0 and the loop empty in power-down
+
+The input noise vn is white plus flicker/f^alpha, drawn once a clock period
+from a seeded generator. The flicker part is a bank of fourteen first-order
+processes, one every half decade from 0.01 Hz, whose variances sum to the
+fitted 1/f^alpha density. The model bench (``benches/model_bench.py``)
+measures every parameter at the corner it runs, through the sign-off's
+netlists, with the decks in ``benches/model/`` and the start-up bench. No
+parameter is typed in. The table below gives the parameters at each corner
+(``signoff sim signoff/figlin.toml model`` at each corner, on the circuits
+of MODEL_COMMIT).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_lowrc
+   * - Gm1, short-circuit current per source volt (uS)
+     - 7.034
+     - 6.554
+     - 7.642
+     - 7.911
+   * - C1 (pF)
+     - 43.22
+     - 48.09
+     - 38.60
+     - 38.62
+   * - int1 DC gain Gm1/G1 (dB)
+     - 52.5
+     - 52.8
+     - 51.7
+     - 50.6
+   * - HD3 of the fitted transfer at 200 mVpp (dBc)
+     - -95.4
+     - -83.9
+     - -119.4
+     - -106.7
+   * - DAC level Idac/Gm1 (mV)
+     - 193.6
+     - 187.6
+     - 201.0
+     - 206.9
+   * - Gm2 (uS)
+     - 1.578
+     - 1.445
+     - 1.755
+     - 1.933
+   * - int2 DC gain (dB)
+     - 43.1
+     - 42.8
+     - 43.3
+     - 43.1
+   * - Rz (kOhm)
+     - 700.0
+     - 761.1
+     - 632.3
+     - 569.9
+   * - C2 (pF)
+     - 15.03
+     - 16.87
+     - 13.30
+     - 13.30
+   * - tau_z (clock periods)
+     - 2.69
+     - 3.29
+     - 2.15
+     - 1.94
+   * - Input noise, 0.5 Hz to 1 kHz (uVrms)
+     - 8.10
+     - 7.81
+     - 8.57
+     - 7.91
+   * - White noise (nV/sqrt(Hz)), flicker at 1 Hz (uV/sqrt(Hz))
+     - 162, 2.15
+     - 159, 2.05
+     - 168, 2.30
+     - 146, 2.18
+   * - DAC edge after the rising clock edge, t_dac (ns)
+     - 1955.5
+     - 1956.4
+     - 1954.9
+     - 1956.3
+   * - Bias start-up, t_wake (us)
+     - 13.8
+     - 19.2
+     - 10.6
+     - 12.1
+
+The offsets of int1 and of the comparator are below 1 uV at every corner,
+because these runs hold no mismatch. The model's cubic term comes from a DC
+fit, which reads the third harmonic 5 dB lower than the hd3 bench does at
+1 kHz (*Figlin design notes*, section 7.1).
+
+The model is compared with the whole transistor modulator at five DC inputs.
+Both are released from power-down with the same timing, and the density of
+the 256 bits from 100 us after release is taken from each. The transistor
+records run at the loop's truncation tolerance (trtol=3, chgtol=1e-16), and
+no bit in them goes against a comparator input beyond 5 mV. The table below
+gives both densities side by side (RUN_MODEL).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Input (FS)
+     - tt, model / transistors
+     - ss_cold
+     - ff_hot
+     - ss_cold_lowrc
+   * - -0.75
+     - 0.11328 / 0.11719
+     - 0.09766 / 0.10547
+     - 0.12500 / 0.12891
+     - 0.14062 / 0.13672
+   * - -0.50
+     - 0.23828 / 0.23828
+     - 0.23047 / 0.23438
+     - 0.25391 / 0.25000
+     - 0.25391 / 0.26172
+   * - 0
+     - 0.50000 / 0.49609
+     - 0.50000 / 0.50000
+     - 0.50391 / 0.50000
+     - 0.49609 / 0.49609
+   * - +0.50
+     - 0.75781 / 0.75391
+     - 0.76953 / 0.76562
+     - 0.75391 / 0.75000
+     - 0.74219 / 0.74219
+   * - +0.75
+     - 0.88672 / 0.89062
+     - 0.90234 / 0.89844
+     - 0.87109 / 0.87109
+     - 0.85938 / 0.86719
+   * - Worst difference (% of FS)
+     - 0.39
+     - 0.78
+     - 0.39
+     - 0.78
+
+One count in 256 bits is 0.39% of full scale, so the model and the
+transistors agree to within two counts at every corner, against the 2% limit.
+The model bench takes about 25 CPU-minutes a corner, nearly all of it in the
+five transistor records, which run side by side in about 5 minutes of wall
+time.
 
 7. Decimator
 ------------
 
-DECIMATOR
+The decimator (``rtl/figlin_sinc3.sv``) is a sinc3 filter by 128 in the
+integrator and comb form. Its three integrators run at the clock rate on
+the bitstream taken as 0 and 1, its three combs at 2 kHz, and every register
+is 22 bits wide. The integrators wrap, which is exact, because a sinc3 by 128
+of a 0/1 stream lies between 0 and 2^21. The output is that sum less 2^20,
+so a stream of ones gives +2^20, a stream of zeros -2^20, and half ones 0.
+The filter's gain at DC is therefore 2^20 per unit of full scale, and its
+group delay is 190.5 clocks (744 us).
+
+Its timing after power-down release is given below. PD is sampled on the
+rising clock edge, and so is BS, half a period after it changed on the
+falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Event
+     - Rising edge after release
+     - Time after release
+   * - bits discarded while the analog front end settles
+     - 1 to 26
+     - 1.0 to 98.6 us
+   * - first kept sample
+     - 27
+     - 102.5 us
+   * - word 1 and word 2, valid low
+     - 154 and 282
+     - 0.60 and 1.10 ms
+   * - word 3, valid high for one clock
+     - 410
+     - 1.60 ms
+   * - each further word, with valid
+     - every 128
+     - every 500 us
+
+The times assume that PD falls a quarter period before a rising edge, as in
+the benches. Word n is registered on the edge that takes kept sample 128n,
+and holds until the next word. The state is held clear in power-down and
+through the 26 discarded clocks, so the third word is the first whose 382
+taps all fall on kept samples. PD clears the outputs (word 0, valid low) on
+the next rising edge, and rst_n clears them at once.
+
+The logic bench (``tb/figlin_sinc3_tb.sv``) runs the real-number model on
+its typical parameters into the decimator and compares every word with a
+direct convolution of the same bits with the 382 taps. It releases power-down
+six times at different clock phases, with a -12 dBFS sine, DC at ±0.75 of
+full scale, and all-ones and all-zeros streams that must give exactly
+±2^20, and it checks the valid timing clock by clock. The reset test
+(``tb/figlin_sinc3_reset_tb.sv``) checks every output bit for X or Z after
+each edge and each change of rst_n or PD, through power-on reset, power-down
+cycles and reset while running, with BS unknown whenever it is not sampled.
+The flow script (``flow/decimator_flow.sh``) takes the decimator through the
+kit's stock OpenROAD flow on sky130hd to detailed routing, then times the
+routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+corners, each alone, with the flow's own extraction and a 5% derate on cells
+and nets, early and late. The clock is the 256 kHz sampling clock. BS
+arrives half a period after the rising edge plus 100 ns, PD must settle a
+quarter period ahead of the edge, and the words are taken a quarter period
+after it. The results are given below (RUN_DECIMATOR).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Logic bench failures (``decimator_bench``), of 58 words
+     - DEC_FAILURES
+     - 0
+   * - Unknown output bits (``decimator_reset``), of 4420 checks
+     - DEC_UNKNOWN
+     - 0
+   * - Setup slack, worst of slow and fast (``decimator_setup_slack``)
+     - DEC_SETUP
+     - at least 0 ns
+   * - Hold slack, worst of slow and fast (``decimator_hold_slack``)
+     - DEC_HOLD
+     - at least 0 ns
+   * - Violations after detailed routing (``decimator_route``)
+     - DEC_ROUTE
+     - 0
+   * - Standard cells, without taps and fill
+     - DEC_CELLS
+     -
+   * - Core area
+     - DEC_AREA
+     -
+
+The planted fault ``sinc3_settle_count`` (``tests/faults/sinc3_settle_count.patch``)
+counts 25 settling clocks instead of 26, and the logic bench must fail on it.
 
 8. Plots
 --------

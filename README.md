@@ -18,7 +18,11 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated
 wire loads. The first integrator is drawn (`layout/figlin_int1.py`), and
 every bench simulates its extracted netlist. The whole modulator converts in
-ngspice at transistor level.
+ngspice at transistor level. A real-number SystemVerilog model
+(`model/figlin_model.sv`) takes its parameters from block simulations at each
+corner and agrees with the transistors, and a sinc3 decimator by 128
+(`rtl/figlin_sinc3.sv`) turns the bitstream into 22-bit words. The datasheet
+is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -225,8 +229,29 @@ layout-png`).
 |---|---|
 | spice/ | the six leaf subcircuits and the top level |
 | layout/ | the klayout.db script that draws figlin_int1 |
-| benches/ | ngspice decks and their Python post scripts |
+| model/ | the real-number model and its generated typical parameters |
+| rtl/ | the sinc3 decimator |
+| tb/ | the model's record driver, the decimator's logic bench and reset test |
+| flow/ | the decimator's stock OpenROAD flow set-up and script |
+| benches/ | ngspice decks, their Python post scripts, the model bench and its block decks (benches/model/), the decimator bench, the datasheet plots |
 | measure/ | measurement scripts (HD3, in-band SNDR, window means), with tests in tests/ |
 | signoff/ | sign-off configurations (the modulator, the drawn first integrator, the crossings), the locked limits and the pending list |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots |
 | tests/ | pytest tests, planted faults in tests/faults/, own inputs in tests/cases/ |
+
+## 8. Tools
+
+The project uses the tools below, each where it is installed on the machine.
+`.ci/run` checks for each and installs the Python packages with pip.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off |
+| ngspice 45 | every circuit bench |
+| Icarus Verilog 13 | the model and the decimator's benches |
+| Yosys with read_slang, OpenROAD flow scripts (`$FLOW_HOME`) | the decimator's flow |
+| Magic, netgen, KLayout | the first integrator's DRC, LVS and extraction |
+| Python 3 with numpy, scipy, matplotlib, pytest | measurements, model bench, plots, tests |
+
+Icarus has no `getc` method on strings, so the model's parameter reader uses
+`substr`, the nearest that it has.

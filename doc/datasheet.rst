@@ -465,12 +465,48 @@ counts 25 settling clocks instead of 26, and the logic bench must fail on it.
 8. Plots
 --------
 
-PLOTS
+The plots below are drawn by ``make plots`` (``benches/plots.py``) from
+simulation output.
+
+The model's bitstream spectrum at its worst corner, ss_cold, is shown first.
+It was drawn from the parameter file that the model bench wrote at ss_cold in
+the clean-clone CI run of commit de7d418, whose model rows are the same as in
+the run of section 5. The -12 dBFS tone sits on bin 64 of 65536 clocks, and
+the in-band floor rises at 40 dB a decade, as the second-order loop shapes it,
+above the flat floor of the input noise.
+
+.. image:: model_spectrum.png
+
+HD3 of the first transconductor against the input level at tt, beside the
+plain pair of equal current and gm, is shown next. It comes from ``signoff
+sim signoff/figlin.toml hd3 --corner tt --samples 0 --at
+amp=0.0125,0.025,0.05,0.075,0.1`` on the extracted first integrator, which is
+unchanged since commit 88e49e1. The cancelled stage is best at the 200 mVpp
+of the hd3 row (-90.4 dBc) and reaches -63.4 dBc at full scale. Below
+100 mVpp its figure rises again, to -77.5 dBc at 50 mVpp, which is above the
+plain pair's, so a third-harmonic residual there does not fall with the
+input. Its source was not isolated.
+
+.. image:: hd3_level.png
+
+The means of 128-bit windows after power-down release at the five DC inputs
+of the model_agreement row are shown next, for the transistors (solid) and
+the model (dashed) at tt, from the same CI run as the spectrum. Both settle
+within the first window. The dotted line marks the start of the agreement
+window at 100 us.
+
+.. image:: wake_windows.png
+
+The drawn first integrator (369.5 by 375.6 um) is shown last, drawn by
+``make layout-png``.
+
+.. image:: figlin_int1_layout.png
 
 9. Later work
 -------------
 
 Chopping the input pairs would move their flicker noise out of the band.
-The input noise is 8.6 uVrms at the worst corner against the 10 uVrms limit
-and the 7 uVrms stretch goal, and the input pairs' flicker noise is its
-largest share. Chopping is later work and is not part of this design.
+The input noise is 8.57 uVrms at the worst corner (ff_hot) against the
+10 uVrms limit and the 7 uVrms stretch goal, and the input pairs' flicker
+noise is the largest share of the noise budget (*Figlin architecture*,
+section 4). Chopping is later work and is not part of this design.

@@ -199,7 +199,297 @@ references through 1 kOhm into 10 pF, and CLK and PD through 1 kOhm with
 5. Electrical characteristics
 -----------------------------
 
-RESULTS
+The figures below come from the clean-clone CI run of commit d0642c4
+(``HOME= CI=true bash .ci/run``, whole ``signoff run`` on each configuration),
+at every corner that a row names. Worst means the worst over the corner's
+fixed-seed mismatch samples where a row has samples, and a blank cell is a
+corner that the row does not name. The Source column says what was
+simulated. "extracted int1" means the extracted first integrator with the
+other blocks' schematics (transistor netlists with junction areas and
+estimated wire loads), "schematic" a bench that holds no first integrator,
+and "model" the real-number model with parameters from block runs at the
+same corner. Noise is a ``.noise`` estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The power-down
+current is taken at 70 C at each corner.
+
+The specification's rows are given first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 9 9 20
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_lowrc
+     - Source
+   * - SNDR of the transistor modulator, -12 dBFS at 250 Hz, 2048 clocks (``conversion_sine``)
+     - ≥ 68 dB
+     - 78.4
+     -
+     -
+     -
+     - extracted int1
+   * - SNDR of the model, -12 dBFS at 250 Hz, 65536 clocks, noise on (``sndr``)
+     - ≥ 68 dB
+     - 71.26
+     - 69.53
+     - 70.43
+     - 70.94
+     - model
+   * - Density over 256 bits, model against transistors, worst of five DC inputs (``model_agreement``)
+     - ≤ 2 %
+     - 0.39
+     - 0.78
+     - 0.39
+     - 0.78
+     - model and extracted int1
+   * - Density error at ±half scale after wake-up (``conversion_dc``)
+     - ≤ 5 %
+     - 1.17
+     - 1.56
+     - 0.00
+     - 1.17
+     - extracted int1
+   * - Wake-up window difference (``wake``)
+     - ≤ 3 %
+     - 0.78
+     - 1.56
+     - 1.56
+     - 0.78
+     - extracted int1
+   * - HD3 of int1, 200 mVpp at 1 kHz, worst of 10 samples (``hd3``)
+     - ≤ -64 dBc
+     - -86.4
+     - -78.9
+     - -90.1
+     -
+     - extracted int1
+   * - HD3 stretch goal (``hd3_stretch``)
+     - ≤ -75 dBc
+     - -86.4
+     - -78.9
+     - -90.1
+     -
+     - extracted int1
+   * - Cancellation benefit over a plain pair (``hd3_benefit``)
+     - ≥ 18 dB
+     - 29.3
+     -
+     -
+     -
+     - extracted int1
+   * - Input noise, 0.5 Hz to 1 kHz, .noise estimate (``noise``)
+     - ≤ 10 uVrms
+     - 8.10
+     - 7.81
+     - 8.57
+     - 7.91
+     - extracted int1
+   * - Input noise stretch goal (``noise_stretch``)
+     - ≤ 7 uVrms
+     - 8.10
+     - 7.81
+     - 8.57
+     - 7.91
+     - extracted int1
+   * - Active current at 1.8 V (``active_current``)
+     - ≤ 50 uA
+     - 39.0
+     -
+     -
+     -
+     - extracted int1
+   * - Power-down current at 70 C (``pd_current``)
+     - ≤ 200 nA
+     - 3.2
+     - 1.0
+     - 20.8
+     - 1.0
+     - extracted int1
+   * - Bias start-up from zero current (``bias_startup``)
+     - ≤ 20 us
+     - 13.80
+     - 19.22
+     - 10.62
+     - 12.09
+     - extracted int1
+   * - int1 common-mode loop phase margin (``cmfb1_phase_margin``)
+     - ≥ 45 deg
+     - 74.2
+     - 73.6
+     - 76.4
+     - 78.0
+     - extracted int1
+   * - int2 common-mode loop phase margin (``cmfb2_phase_margin``)
+     - ≥ 45 deg
+     - 86.6
+     - 86.9
+     - 86.5
+     - 87.1
+     - extracted int1
+   * - Decimator logic bench failures (``decimator_bench``)
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     - RTL in Icarus
+   * - Decimator unknown outputs after reset (``decimator_reset``)
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     - RTL in Icarus
+   * - Decimator setup slack, slow and fast (``decimator_setup_slack``)
+     - ≥ 0 ns
+     - 973.05
+     -
+     -
+     -
+     - routed netlist
+   * - Decimator hold slack, slow and fast (``decimator_hold_slack``)
+     - ≥ 0 ns
+     - 0.269
+     -
+     -
+     -
+     - routed netlist
+   * - Decimator routing violations (``decimator_route``)
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     - routed netlist
+
+Every row above is met. The two stretch rows are printed and gate nothing,
+and the noise stretch goal is missed at every corner. The hd3 rows run at
+tt, ss_cold and ff_hot with 10 samples each. The drawn first integrator's own
+configuration gives the same hd3 figure on its extraction (``hd3_extracted``,
+-78.9 dBc at ss_cold, sample 8), with its DRC and LVS clean and its planted
+layout fault caught (SIGNOFF PASS in the same run).
+
+The project's own rows follow. They hold the measurement floors, headroom,
+the comparator's timing, the trust of each whole-loop record, and the
+offsets and common-mode errors under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 9 9 20
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_lowrc
+     - Source
+   * - HD3 floor of the record, linear element (``hd3_floor_linear``)
+     - ≤ -100 dBc
+     - -166.7
+     - -170.0
+     - -186.1
+     -
+     - bench element
+   * - HD3 of int1's folding stage fed by a linear current (``hd3_floor_fold``)
+     - ≤ -70 dBc
+     - -86.5
+     - -86.6
+     - -100.7
+     -
+     - extracted int1
+   * - Least int1 load VDS at half scale (``int1_headroom``)
+     - ≥ 0.1 V
+     - 0.317
+     - 0.306
+     - 0.286
+     - 0.121
+     - extracted int1
+   * - VDD less the highest int1 output after release (``int1_peak``)
+     - ≥ 0 V
+     - 0.298
+     - 0.372
+     - 0.287
+     - 0.302
+     - extracted int1
+   * - StrongARM decision at 1 mV (``cmp_decision``)
+     - ≤ 100 ns
+     - 1.66
+     - 2.42
+     - 1.26
+     - 2.43
+     - extracted int1
+   * - DAC edge, 300 mV against 1 mV input (``dac_edge_spread``)
+     - ≤ 1 ns
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - extracted int1
+   * - Wrong decisions, sine record (``sine_wrong_decisions``)
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     - extracted int1
+   * - Wrong decisions, wake-up records (``wake_wrong_decisions``)
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted int1
+   * - Wrong decisions, the model bench's records (``model_wrong_decisions``)
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted int1
+   * - int1 and DAC input offset, worst of 10 samples (``int1_offset``)
+     - ±8 mV
+     - 4.92
+     -
+     -
+     -
+     - extracted int1
+   * - Comparator offset, worst of 10 samples (``cmp_offset``)
+     - ±30 mV
+     - 19
+     -
+     -
+     -
+     - schematic
+   * - int1 output common mode error, worst of 10 samples (``cm1_error``)
+     - ±25 mV
+     - -4.2
+     -
+     -
+     -
+     - extracted int1
+   * - int2 output common mode error, worst of 10 samples (``cm2_error``)
+     - ±50 mV
+     - -38.4
+     -
+     -
+     -
+     - extracted int1
+
+The four mismatch rows (``int1_offset``, ``cmp_offset``, ``cm1_error`` and
+``cm2_error``) run at tt alone in CI. At every corner, in the CI run of
+commit cb55cb8, ``cm2_error`` reached -56.4 mV at ss_cold_lowrc, which is
+listed in ``signoff/pending`` with the other open items.
+
+The planted faults of the run were each caught: the bias without its
+start-up device fails ``bias_startup``, one auxiliary unit left out of the
+drawn first integrator fails the model's ``sndr`` row, a settling count of
+25 clocks fails ``decimator_bench``, and the auxiliary drains wired to the
+uncrossed folding nodes fail the first integrator's LVS.
 
 6. Real-number model
 --------------------
@@ -225,8 +515,7 @@ fitted 1/f^alpha density. The model bench (``benches/model_bench.py``)
 measures every parameter at the corner it runs, through the sign-off's
 netlists, with the decks in ``benches/model/`` and the start-up bench. No
 parameter is typed in. The table below gives the parameters at each corner
-(``signoff sim signoff/figlin.toml model`` at each corner, on the circuits
-of MODEL_COMMIT).
+(the model bench of the CI run of section 5).
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +607,7 @@ Both are released from power-down with the same timing, and the density of
 the 256 bits from 100 us after release is taken from each. The transistor
 records run at the loop's truncation tolerance (trtol=3, chgtol=1e-16), and
 no bit in them goes against a comparator input beyond 5 mV. The table below
-gives both densities side by side (RUN_MODEL).
+gives both densities side by side, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +717,7 @@ corners, each alone, with the flow's own extraction and a 5% derate on cells
 and nets, early and late. The clock is the 256 kHz sampling clock. BS
 arrives half a period after the rising edge plus 100 ns, PD must settle a
 quarter period ahead of the edge, and the words are taken a quarter period
-after it. The results are given below (RUN_DECIMATOR).
+after it. The results are given below (the CI run of section 5).
 
 .. list-table::
    :header-rows: 1
@@ -438,25 +727,25 @@ after it. The results are given below (RUN_DECIMATOR).
      - Value
      - Limit
    * - Logic bench failures (``decimator_bench``), of 58 words
-     - DEC_FAILURES
+     - 0
      - 0
    * - Unknown output bits (``decimator_reset``), of 4420 checks
-     - DEC_UNKNOWN
+     - 0
      - 0
    * - Setup slack, worst of slow and fast (``decimator_setup_slack``)
-     - DEC_SETUP
+     - 973.05 ns (slow corner; fast 975.36 ns)
      - at least 0 ns
    * - Hold slack, worst of slow and fast (``decimator_hold_slack``)
-     - DEC_HOLD
+     - 0.269 ns (fast corner; slow 0.814 ns)
      - at least 0 ns
    * - Violations after detailed routing (``decimator_route``)
-     - DEC_ROUTE
+     - 0
      - 0
    * - Standard cells, without taps and fill
-     - DEC_CELLS
+     - 1512
      -
    * - Core area
-     - DEC_AREA
+     - 30,589 um2 (45% used)
      -
 
 The planted fault ``sinc3_settle_count`` (``tests/faults/sinc3_settle_count.patch``)
@@ -470,8 +759,7 @@ simulation output.
 
 The model's bitstream spectrum at its worst corner, ss_cold, is shown first.
 It was drawn from the parameter file that the model bench wrote at ss_cold in
-the clean-clone CI run of commit de7d418, whose model rows are the same as in
-the run of section 5. The -12 dBFS tone sits on bin 64 of 65536 clocks, and
+the clean-clone CI run of section 5. The -12 dBFS tone sits on bin 64 of 65536 clocks, and
 the in-band floor rises at 40 dB a decade, as the second-order loop shapes it,
 above the flat floor of the input noise.
 

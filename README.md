@@ -43,88 +43,49 @@ clock periods) keeps the loop stable with that delay.
 
 ## 2. Results
 
-The table below gives every row of the specification and of the project.
-Every bench simulates the extracted layout of the first integrator
-(figlin_int1) and the schematics of the other blocks (transistor netlists
-with junction areas and wire loads). The model is not built yet. Noise is
-a `.noise` estimate, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+The table below gives each row of the specification at its worst corner, from
+the clean-clone CI run of commit d0642c4 (`make test`, whole `signoff run` on
+each configuration). The datasheet (`doc/datasheet.rst`, section 5) gives
+every row at every corner, with the project's own rows, and the model's
+parameters and densities beside the transistors'. "Extracted int1" means that
+the bench ran the extracted first integrator with the other blocks'
+schematics. Noise is a `.noise` estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient.
 
-The figures are those of the clean-clone CI run of commit 3d4baeb (`make
-test`, whole `signoff run` on each configuration), at the corners each row
-names plus the project's corner ss_cold_lowrc (ss, 1.7 V, 0 C, low resistors
-and capacitors). Worst means the worst over corners and, for the rows with
-samples, over 10 fixed-seed mismatch samples at each corner. The offset and
-common-mode error rows are judged at tt in CI. Their figures below are
-from the clean-clone CI run of commit cb55cb8, which differs only in running
-those rows at all four corners, and which failed on `cm2_error` at
-ss_cold_lowrc (see `signoff/pending`). In the Source
-column, "extracted int1" means that the bench ran the extracted first
-integrator with the other blocks' schematics, and "schematic" that the bench
-holds no first integrator.
-
-| Figure | Limit | Value | Worst corner | Source | State |
-|---|---|---|---|---|---|
-| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, and `hd3_extracted` of the int1 configuration) | ≤ -64 dBc | -78.9 dBc | ss_cold, sample 8 | extracted int1 | met |
-| HD3 stretch (`hd3_stretch`, `hd3_extracted_stretch`) | ≤ -75 dBc | -78.9 dBc | ss_cold, sample 8 | extracted int1 | met |
-| Cancellation benefit over a plain pair (`hd3_benefit`) | ≥ 18 dB | 29.3 dB | tt | extracted int1 | met |
-| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.57 µVrms | ff_hot | extracted int1, .noise estimate | met |
-| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.57 µVrms | ff_hot | extracted int1, .noise estimate | missed (stretch) |
-| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ss_cold | extracted int1 | met |
-| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 19.2 µs | ss_cold | extracted int1 | met, 0.8 µs margin |
-| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.0 µA | tt | extracted int1 | met |
-| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.8 nA | ff_hot | extracted int1 | met |
-| SNDR, -12 dBFS at 250 Hz, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 78.4 dB | tt | extracted int1 | met |
-| DC density at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.56% | ss_cold | extracted int1 | met |
-| int1 common-mode phase margin (`cmfb1_phase_margin`) | ≥ 45° | 73.6° | ss_cold | extracted int1 | met |
-| int2 common-mode phase margin (`cmfb2_phase_margin`) | ≥ 45° | 86.5° | ff_hot | extracted int1 | met |
-| Model SNDR (`sndr`) | ≥ 68 dB | not built | | model | pending |
-| Model against transistors (`model_agreement`) | ≤ 2% of FS | not built | | model | pending |
-| Decimator bench, reset, slack, routing (`decimator_*`) | 0 failures, 0 unknowns, ≥ 0 ns, 0 violations | not built | | logic | pending |
-| HD3 of a linear resistor, the record's floor (`hd3_floor_linear`, project row) | ≤ -100 dBc | -166.7 dBc | tt | bench element | met |
-| HD3 of int1's folding stage fed by a linear current (`hd3_floor_fold`, project row) | ≤ -70 dBc | -86.5 dBc | tt | extracted int1 | met |
-| StrongARM decision at 1 mV (`cmp_decision`, project row) | ≤ 100 ns | 2.43 ns | ss_cold_lowrc | extracted int1 | met |
-| DAC edge, 300 mV against 1 mV (`dac_edge_spread`, project row) | ≤ 1 ns | 0 ns | every corner | extracted int1 | met |
-| Least int1 load \|VDS\| at half scale (`int1_headroom`, project row) | ≥ 0.1 V | 0.121 V | ss_cold_lowrc | extracted int1 | met |
-| VDD less the highest int1 output after release (`int1_peak`, project row) | ≥ 0 V | 0.287 V | ff_hot | extracted int1 | met |
-| Bits against a comparator input beyond 5 mV, sine (`sine_wrong_decisions`, project row) | 0 | 0 of 2048 | tt | extracted int1 | met |
-| Bits against a comparator input beyond 5 mV, wake-up (`wake_wrong_decisions`, project row) | 0 | 0 of 512 | every corner | extracted int1 | met |
-| Input offset of int1 and the DAC (`int1_offset`, project row) | ±8 mV | 5.20 mV | ff_hot | extracted int1 | met |
-| Comparator offset (`cmp_offset`, project row) | ±30 mV | 19 mV | every corner, sample 4 | schematic | met |
-| int1 output common mode against its reference (`cm1_error`, project row) | ±25 mV | -8.36 mV | ss_cold_lowrc | extracted int1 | met |
-| int2 output common mode against its reference (`cm2_error`, project row) | ±50 mV | -56.4 mV | ss_cold_lowrc, sample 1 | extracted int1 | missed at ss_cold_lowrc (2 of 10 samples), met at the other corners (-48.2 mV at ss_cold) |
-
-The drawn first integrator measures 369.5 by 375.6 µm (138,770 µm² in the
-LVS of the same CI run). Its DRC and LVS are clean, and its planted layout
-fault fails LVS.
-
-Other figures that the benches print are listed below, from the CI run of
-cb55cb8, whose circuits and decks for these benches are those of 3d4baeb.
-
-| Figure | tt | ss_cold | ff_hot | ss_cold_lowrc |
+| Figure (row) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| int1 pair tail \|VDS\| (V) | 0.50 | 0.37 | 0.69 | 0.34 |
-| int1 DC gain (dB) | 53.0 | 53.3 | 52.3 | 51.3 |
-| int1 peak differential swing at half scale (V) | 0.27 | 0.21 | 0.40 | 0.43 |
-| int2 peak differential swing at half scale (V) | 0.43 | 0.31 | 0.66 | 0.66 |
-| BS in power-down (V) | 0.0 | 0.0 | 0.0 | 0.0 |
+| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 69.53 dB | ss_cold | model |
+| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.78% | ss_cold, ss_cold_lowrc | model and extracted int1 |
+| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 78.4 dB | tt | extracted int1 |
+| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -78.9 dBc | ss_cold, sample 8 | extracted int1 |
+| HD3 stretch (`hd3_stretch`) | ≤ -75 dBc | -78.9 dBc | ss_cold, sample 8 | extracted int1 |
+| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 29.3 dB | tt | extracted int1 |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ss_cold, ff_hot | extracted int1 |
+| Density error at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.56% | ss_cold | extracted int1 |
+| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 19.2 µs | ss_cold | extracted int1 |
+| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.57 µVrms | ff_hot | extracted int1, .noise estimate |
+| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.57 µVrms, missed | ff_hot | extracted int1, .noise estimate |
+| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.0 µA | tt | extracted int1 |
+| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.8 nA | ff_hot | extracted int1 |
+| Common-mode phase margins (`cmfb1_phase_margin`, `cmfb2_phase_margin`) | ≥ 45° | 73.6°, 86.5° | ss_cold, ff_hot | extracted int1 |
+| Decimator logic bench and reset test (`decimator_bench`, `decimator_reset`) | 0, 0 | 0, 0 | | RTL in Icarus |
+| Decimator setup and hold slack (`decimator_setup_slack`, `decimator_hold_slack`) | ≥ 0 ns | 973.05 ns, 0.269 ns | slow, fast | routed netlist |
+| Decimator routing violations (`decimator_route`) | 0 | 0 | | routed netlist |
 
-No row comes from the model yet. The unmet and unbuilt items, with their
-reasons, stand in `signoff/pending`.
+Every row is met, and the noise stretch goal is missed. The open items, with
+their reasons, stand in `signoff/pending`.
 
-The whole-modulator benches (sine, wakeup and current) run at a truncation
-tolerance of trtol=3 with chgtol=1e-16. At ngspice's defaults the transient
-stepped over decisions and put a false white floor in band (*Figlin design
-notes*, section 4.6). The sine and wakeup benches count the bits that go
-against the sign of the comparator's input where it exceeds 5 mV, and the
-count is 0 in every run listed here. The sine row runs on 2048 clocks with
-the tone on bin 2. A spectrum of that record is shown below
-(`doc/sine_spectrum.png`, drawn by `benches/sine_post.py --plot` from a
-`signoff sim signoff/figlin.toml sine --corner tt` run of the circuits of
-commit 1ef6960, schematics only, which gave 74.033 dB). It was not drawn
-again for the drawn first integrator and the power-down hold, with which the
-CI run above gives 78.4 dB. The tone sits at -12 dBFS and the in-band noise
-falls towards low frequencies, as the loop shapes it.
+The whole-modulator benches (sine, wakeup, current and the model bench's
+records) run at a truncation tolerance of trtol=3 with chgtol=1e-16. At
+ngspice's defaults the transient stepped over decisions and put a false white
+floor in band (*Figlin design notes*, section 4.6). They count the bits that
+go against the sign of the comparator's input where it exceeds 5 mV, and the
+count is 0 in every run listed here. A spectrum of the transistor sine record
+is shown below (`doc/sine_spectrum.png`, drawn by `benches/sine_post.py
+--plot` from a `signoff sim signoff/figlin.toml sine --corner tt` run of the
+circuits of commit 1ef6960, schematics only, which gave 74.033 dB). It was
+not drawn again for the drawn first integrator and the power-down hold, with
+which the CI run above gives 78.4 dB.
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)
 

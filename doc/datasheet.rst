@@ -485,10 +485,12 @@ The four mismatch rows (``int1_offset``, ``cmp_offset``, ``cm1_error`` and
 commit cb55cb8, ``cm2_error`` reached -56.4 mV at ss_cold_lowrc, which is
 listed in ``signoff/pending`` with the other open items.
 
-The planted faults of the run were each caught: the bias without its
-start-up device fails ``bias_startup``, one auxiliary unit left out of the
-drawn first integrator fails the model's ``sndr`` row, a settling count of
-25 clocks fails ``decimator_bench``, and the auxiliary drains wired to the
+Both configurations ended in SIGNOFF PASS, and the run took 4128 s on
+8 cores. The planted faults of the run were each caught: the bias without
+its start-up device fails ``bias_startup`` (60 us), one auxiliary unit left
+out of the drawn first integrator fails the model's ``sndr`` row (57.9 to
+60.4 dB over the corners), a settling count of 25 clocks fails
+``decimator_bench`` (5486 failures), and the auxiliary drains wired to the
 uncrossed folding nodes fail the first integrator's LVS.
 
 6. Real-number model

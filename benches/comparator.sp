@@ -54,20 +54,22 @@ Vsn    sn     0      pwl(0 {vcm+0.15}
 + {2u+15.5*period} {vcm+0.15} {2u+15.5*period+10n} {vcm-0.15} {2u+16.5*period} {vcm-0.15} {2u+16.5*period+10n} {vcm+0.0005}
 + {2u+17.5*period} {vcm+0.0005} {2u+17.5*period+10n} {vcm-0.15})
 
-* int2 output impedance, 15 pF behind 520 kOhm on each side
+* int2 output impedance as drawn: C2 of 15 pF floating between two halves
+* of Rz, 260 kOhm a side
 Rsp    sp     c2p    5k
 Rsn    sn     c2n    5k
-Cc2p   c2p    0      15p
-Cc2n   c2n    0      15p
-Rzp    c2p    v2p    520k
-Rzn    c2n    v2n    520k
+Cc2    c2p    c2n    15p
+Rzp    c2p    v2p    260k
+Rzn    c2n    v2n    260k
 
 * ---------------------------------------------------------------------------
 * Blocks under test
 * ---------------------------------------------------------------------------
 Xctl   vdd 0 clk pd clkc clkd pdi pdb                  figlin_ctl
 Xcmp   vdd 0 v2p v2n clkc clkd pdi bs                  figlin_cmp
-Xdac   vdd 0 vrefp vrefn bs pdi fp fn                  figlin_dac
+Xdac   vdd 0 vrefp vrefn bs clkd pdi dacp dacn         figlin_dac
+Vdacp  dacp   fp     0
+Vdacn  dacn   fn     0
 
 * ---------------------------------------------------------------------------
 * DAC load
@@ -120,53 +122,131 @@ Cw_isrc2 isrc2 0  12f
 * tolerances ngspice steps over the regeneration and returns the wrong sign
 * for 1 mV at some corners, so trtol and reltol are tightened.
 option trtol=1 reltol=1e-5
-save v(vdd) v(clk) v(clkc) v(clkd) v(xcmp.lq) v(xdac.topp) v(bs)
+save v(vdd) v(clk) v(clkc) v(clkd) v(xcmp.lq) v(bs) v(xdac.cke) i(vdacp) i(vdacn)
 tran 1n 80u 0 2n
 
 let half   = v(vdd)[0]/2
 let period = 3.90625e-6
+let idac   = i(vdacp) - i(vdacn)
+
+* ---------------------------------------------------------------------------
+* Decisions
+* ---------------------------------------------------------------------------
 let edge14 = 2e-6 + 14*period
 let edge16 = 2e-6 + 16*period
 let pre14  = edge14 - 20e-9
 let pre16  = edge16 - 20e-9
 let post14 = edge14 + 50e-9
 let post16 = edge16 + 50e-9
-let end14  = edge14 + 3.5e-6
-let end16  = edge16 + 3.5e-6
+let end14  = edge14 + 1.9e-6
+let end16  = edge16 + 1.9e-6
 
-* +1 mV read after -300 mV
-meas tran tclk14  when v(clk)=$&half      rise=1 from=$&pre14  to=$&post14
+* +1 mV read after -300 mV, then +300 mV read after -300 mV
 meas tran tclkc14 when v(clkc)=$&half     rise=1 from=$&pre14  to=$&post14
-meas tran tclkd14 when v(clkd)=$&half     rise=1 from=$&edge14 to=$&end14
 meas tran tlq14   when v(xcmp.lq)=$&half  rise=1 from=$&edge14 to=$&end14
-meas tran ttop14  when v(xdac.topp)=0.7   rise=1 from=$&edge14 to=$&end14
-
-* +300 mV read after -300 mV
-meas tran tclk16  when v(clk)=$&half      rise=1 from=$&pre16  to=$&post16
 meas tran tclkc16 when v(clkc)=$&half     rise=1 from=$&pre16  to=$&post16
 meas tran tlq16   when v(xcmp.lq)=$&half  rise=1 from=$&edge16 to=$&end16
-meas tran ttop16  when v(xdac.topp)=0.7   rise=1 from=$&edge16 to=$&end16
 
-* BS in power-down, before release and after the second assertion
+* ---------------------------------------------------------------------------
+* DAC edges
+* ---------------------------------------------------------------------------
+* Each edge is timed where the differential DAC current crosses half its
+* active level, the turn-on after the falling CLK edge and the turn-off
+* after the next rising one, each searched within its own half period.
+let fall14 = edge14 + period/2
+let fall16 = edge16 + period/2
+let rise15 = edge14 + period
+let rise17 = edge16 + period
+let pref14 = fall14 - 20e-9
+let pref16 = fall16 - 20e-9
+let prer15 = rise15 - 20e-9
+let prer17 = rise17 - 20e-9
+let postf14 = fall14 + 50e-9
+let postf16 = fall16 + 50e-9
+let postr15 = rise15 + 50e-9
+let postr17 = rise17 + 50e-9
+let flat14 = fall14 + 0.5e-6
+let flat16 = fall16 + 0.5e-6
+let last14 = rise15 - 0.1e-6
+let last16 = rise17 - 0.1e-6
+let idle15 = rise15 + period/2 - 20e-9
+let idle17 = rise17 + period/2 - 20e-9
+
+meas tran tfall14 when v(clk)=$&half fall=1 from=$&pref14 to=$&postf14
+meas tran tfall16 when v(clk)=$&half fall=1 from=$&pref16 to=$&postf16
+meas tran trise15 when v(clk)=$&half rise=1 from=$&prer15 to=$&postr15
+meas tran trise17 when v(clk)=$&half rise=1 from=$&prer17 to=$&postr17
+meas tran ion14   avg idac from=$&flat14 to=$&last14
+meas tran ion16   avg idac from=$&flat16 to=$&last16
+
+* Both records decide a 1, so a negative level means a wrong decision and
+* leaves every edge unmeasured.
+if (ion14 le 0) or (ion16 le 0)
+  let ion14 = 1
+  let ion16 = 1
+  let bit_ok = 0
+else
+  let bit_ok = 1
+end
+let mid14 = ion14/2
+let mid16 = ion16/2
+meas tran ton14   when idac=$&mid14 rise=1 from=$&tfall14 to=$&rise15
+meas tran ton16   when idac=$&mid16 rise=1 from=$&tfall16 to=$&rise17
+meas tran toff15  when idac=$&mid14 fall=1 from=$&trise15 to=$&idle15
+meas tran toff17  when idac=$&mid16 fall=1 from=$&trise17 to=$&idle17
+
+* The bit must reach the DAC before the delayed phase CKE turns a half over
+meas tran tbs14   when v(bs)=$&half        rise=1 from=$&pref14 to=$&postf14
+meas tran tbs16   when v(bs)=$&half        rise=1 from=$&pref16 to=$&postf16
+meas tran tcke14  when v(xdac.cke)=$&half  rise=1 from=$&pref14 to=$&postf14
+meas tran tcke16  when v(xdac.cke)=$&half  rise=1 from=$&pref16 to=$&postf16
+meas tran tclkd14 when v(clkd)=$&half      rise=1 from=$&pref14 to=$&postf14
+
+* ---------------------------------------------------------------------------
+* Power-down level
+* ---------------------------------------------------------------------------
+* BS before release and after the second assertion
 meas tran bspd1   max v(bs) from=1u  to=5u
 meas tran bspd2   max v(bs) from=75u to=80u
 
-let decision_1mv_ns    = (tlq14 - tclkc14)*1e9
-let decision_300mv_ns  = (tlq16 - tclkc16)*1e9
-let dac_edge_1mv_ns    = (ttop14 - tclk14)*1e9
-let dac_edge_300mv_ns  = (ttop16 - tclk16)*1e9
-let clkd_delay_ns      = (tclkd14 - tclkc14)*1e9
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+let decision_1mv_ns   = (tlq14 - tclkc14)*1e9
+let decision_300mv_ns = (tlq16 - tclkc16)*1e9
+let dac_on_1mv_ns     = (ton14 - tfall14)*1e9
+let dac_on_300mv_ns   = (ton16 - tfall16)*1e9
+let dac_off_1mv_ns    = (toff15 - trise15)*1e9
+let dac_off_300mv_ns  = (toff17 - trise17)*1e9
+let dac_on_delay_ns   = max(dac_on_1mv_ns, dac_on_300mv_ns)
+let dac_off_delay_ns  = max(dac_off_1mv_ns, dac_off_300mv_ns)
+let dac_bit_lead_ns   = min(tcke14 - tbs14, tcke16 - tbs16)*1e9
+let dac_active_ua     = ion16*1e6
+let clkd_delay_ns     = (tclkd14 - tfall14)*1e9
 
 * Spread and power-down level are rounded to 1 ps and 1 uV, so that an exact
 * match prints as 0 rather than as numerical residue.
-let dac_edge_spread_ns = floor(abs(dac_edge_1mv_ns - dac_edge_300mv_ns)*1000 + 0.5)/1000
+let spread_on  = abs(dac_on_1mv_ns - dac_on_300mv_ns)
+let spread_off = abs(dac_off_1mv_ns - dac_off_300mv_ns)
+let dac_edge_spread_ns = floor(max(spread_on, spread_off)*1000 + 0.5)/1000
 let bs_pd_v            = floor(max(bspd1, bspd2)*1e6 + 0.5)/1e6
+if bit_ok = 0
+  let dac_edge_spread_ns = 1e3
+  let dac_on_delay_ns    = 1e3
+  let dac_off_delay_ns   = 1e3
+end
 
 echo "decision_1mv_ns = $&decision_1mv_ns"
 echo "decision_300mv_ns = $&decision_300mv_ns"
-echo "dac_edge_1mv_ns = $&dac_edge_1mv_ns"
-echo "dac_edge_300mv_ns = $&dac_edge_300mv_ns"
+echo "dac_on_1mv_ns = $&dac_on_1mv_ns"
+echo "dac_on_300mv_ns = $&dac_on_300mv_ns"
+echo "dac_off_1mv_ns = $&dac_off_1mv_ns"
+echo "dac_off_300mv_ns = $&dac_off_300mv_ns"
 echo "dac_edge_spread_ns = $&dac_edge_spread_ns"
+echo "dac_on_delay_ns = $&dac_on_delay_ns"
+echo "dac_off_delay_ns = $&dac_off_delay_ns"
+echo "dac_bit_lead_ns = $&dac_bit_lead_ns"
+echo "dac_active_ua = $&dac_active_ua"
 echo "clkd_delay_ns = $&clkd_delay_ns"
 echo "bs_pd_v = $&bs_pd_v"
 .endc

@@ -25,13 +25,13 @@ Cstp  stpf  0     1p
 Esp   sp_s  0 vol = {vc} + v(stpf)/2
 Esn   sn_s  0 vol = {vc} - v(stpf)/2
 
-* int2 output impedance
+* int2 output impedance as drawn: C2 of 15 pF floating between two halves
+* of Rz, 260 kOhm a side
 Rsp   sp_s  c2p   5k
 Rsn   sn_s  c2n   5k
-Cc2p  c2p   0     15p
-Cc2n  c2n   0     15p
-Rzp   c2p   v2p   700k
-Rzn   c2n   v2n   700k
+Cc2   c2p   c2n   15p
+Rzp   c2p   v2p   260k
+Rzn   c2n   v2n   260k
 Xcmp  vdd 0 v2p v2n ckc ckd cpd q                        figlin_cmp
 Cq    q     0     20f
 

@@ -33,6 +33,11 @@ Rpdb   pdb_s    pdb 1k
 * DAC bit toggling at fs/2
 Vd     d_s      0 PULSE(0 {vdd} 0.1u 5n 5n {tdac/2 - 5n} {tdac})
 Rd     d_s      d   2k
+* DAC phase as in the loop: active (CK high) for the half period after
+* each bit edge, idle for the other half. CK rises with the bit, and the
+* DAC's own phase delay lets the bit settle first.
+Vck    ck_s     0 PULSE(0 {vdd} 0.1u 5n 5n {tdac/4 - 5n} {tdac/2})
+Rck    ck_s     ck  2k
 
 * ---------------------------------------------------------------------------
 * Differential input behind the electrode models
@@ -48,7 +53,7 @@ Reln   sn       inn 10k
 * The join current is half the differential output current.
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1i isrc1 pdb figlin_int1
-Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
+Xdac   vdd 0 vrefp vrefn d ck pd fp fn                   figlin_dac
 Vjoin  outp     outn 0
 
 * Pair current

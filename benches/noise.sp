@@ -23,6 +23,9 @@ Rpdb   pdb_s    pdb 1k
 * DAC bit held low
 Vd     d_s      0 0
 Rd     d_s      d   2k
+* DAC in its idle phase: each folding node sees two halves on opposite
+* references, its mean load over a period, and no differential current
+Vckdac ck       0 0
 
 * ---------------------------------------------------------------------------
 * Input behind the electrode models
@@ -37,7 +40,7 @@ Reln   sn       inn 10k
 * ---------------------------------------------------------------------------
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1 isrc1 pdb figlin_int1
-Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
+Xdac   vdd 0 vrefp vrefn d ck pd fp fn                   figlin_dac
 Xint2  vdd 0 outp outn v2p v2n cm2 cm2 isnk2 isrc2       figlin_int2
 
 * Output join for .noise. Rjoin is opened for the gain run, and the
@@ -77,7 +80,10 @@ noise v(nout) vsp dec 20 0.5 1k 1
 setplot noise2
 let in_noise_uvrms = 1e6 * inoise_total
 let dac2 = 0
-let dac2 = dac2 + inoise_total_r.xdac.xrp.rbody^2 + inoise_total_r.xdac.xrp.rhead^2 + inoise_total_r.xdac.xrn.rbody^2 + inoise_total_r.xdac.xrn.rhead^2
+let dac2 = dac2 + inoise_total_r.xdac.xrap.rbody^2 + inoise_total_r.xdac.xrap.rhead^2
+let dac2 = dac2 + inoise_total_r.xdac.xrbp.rbody^2 + inoise_total_r.xdac.xrbp.rhead^2
+let dac2 = dac2 + inoise_total_r.xdac.xran.rbody^2 + inoise_total_r.xdac.xran.rhead^2
+let dac2 = dac2 + inoise_total_r.xdac.xrbn.rbody^2 + inoise_total_r.xdac.xrbn.rhead^2
 let elec2 = inoise_total_relp^2 + inoise_total_reln^2
 let rest2 = inoise_total^2 - dac2 - elec2
 let noise_dac_uvrms        = 1e6 * sqrt(dac2)

@@ -51,7 +51,7 @@ Xbias vdd 0 pdi pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Xint1 vdd 0 inp inn v1p v1n fp fn cm1o cm1i isnk1 isrc1 pdb  figlin_int1
 Xint2 vdd 0 v1p v1n v2p v2n cm2o cm2i isnk2 isrc2        figlin_int2
 Xcmp  vdd 0 v2p v2n clkc clkd pdi q                      figlin_cmp
-Xdac  vdd 0 vrefp vrefn d park fp fn                     figlin_dac
+Xdac  vdd 0 vrefp vrefn d 0 park fp fn                   figlin_dac
 
 * ---------------------------------------------------------------------------
 * Tian probes, CMO side first

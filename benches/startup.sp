@@ -39,7 +39,7 @@ Xbias vdd 0 pdi pdb bk1 br1 bk2 br2                    figlin_bias
 Xint1 vdd 0 inp inn v1p v1n fp fn cm1 cm1 isnk1 isrc1 pdb  figlin_int1
 Xint2 vdd 0 v1p v1n v2p v2n cm2 cm2 isnk2 isrc2        figlin_int2
 Xcmp  vdd 0 v2p v2n clkc clkd pdi q                    figlin_cmp
-Xdac  vdd 0 vrefp vrefn d pdi fp fn                    figlin_dac
+Xdac  vdd 0 vrefp vrefn d clkd pdi fp fn                    figlin_dac
 
 * line current sense
 Vk1   isnk1 bk1 0

@@ -11,13 +11,24 @@ from measure.settle import bits_after_release, density_error_pct, settle_error_p
 
 FIRST_WINDOW_S = 100e-6
 WINDOW_BITS = 128
+CLOCK_PERIOD_S = 3.90625e-6
 HALF_SCALE = {"pos": 0.5, "neg": -0.5}
+
+
+def common_mode_ripple(time, common_mode):
+    """Largest peak-to-peak of the common mode within one clock period."""
+    period = np.floor((time - time[0]) / CLOCK_PERIOD_S).astype(int)
+    whole = period < period[-1]
+    if not whole.any():
+        raise ValueError("no whole clock period after the first window")
+    spans = [np.ptp(common_mode[period == index]) for index in np.unique(period[whole])]
+    return max(spans)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settle, density, swing1, swing2, headroom, peak, wrong = {}, {}, [], [], [], [], 0
+    settle, density, swing1, swing2, headroom, peak, ripple, wrong = {}, {}, [], [], [], [], [], 0
     for name, share in HALF_SCALE.items():
         columns = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), 10)
         time, clock, power_down, bitstream, int1, int2, load_p, load_n, int1_p, int1_n = columns
@@ -30,6 +41,7 @@ def main():
         headroom.append(min(load_p[awake].min(), load_n[awake].min()))
         released = time >= release
         peak.append(max(int1_p[released].max(), int1_n[released].max()))
+        ripple.append(common_mode_ripple(time[awake], (int1_p[awake] + int1_n[awake]) / 2))
         wrong += wrong_decisions(time, int2, edges, bits)
         print(f"settle_{name}_pct = {settle[name]:.4f}")
         print(f"density_{name}_pct = {density[name]:.4f}")
@@ -42,6 +54,7 @@ def main():
     print(f"int1_load_vds_v = {min(headroom):.4f}")
     print(f"int1_peak_v = {max(peak):.4f}")
     print(f"int1_peak_margin_v = {vdd - max(peak):.4f}")
+    print(f"int1_cm_ripple_mv = {1e3 * max(ripple):.2f}")
     print(f"wrong_decisions = {wrong}")
 
 

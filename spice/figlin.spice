@@ -13,7 +13,7 @@ Xint2  VDD VSS v1p v1n v2p v2n cm2 cm2 isnk2 isrc2         figlin_int2
 
 * quantiser and feedback
 Xcmp   VDD VSS v2p v2n clkc clkd pdi BS                    figlin_cmp
-Xdac   VDD VSS VREFP VREFN BS pdi fp fn                    figlin_dac
+Xdac   VDD VSS VREFP VREFN BS clkd pdi fp fn               figlin_dac
 
 * wire loads between blocks
 Cw_v1p   v1p   VSS 8f

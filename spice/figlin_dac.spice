@@ -1,7 +1,16 @@
 * ---------------------------------------------------------------------------
-* figlin_dac.spice : 1-bit resistor feedback DAC
+* figlin_dac.spice : 1-bit return-to-zero resistor feedback DAC
 * ---------------------------------------------------------------------------
-.subckt figlin_dac VDD VSS VREFP VREFN D PD OUTP OUTN
+* Each side has two resistor halves. While CK is high (CLK low) both halves
+* of a side go to the reference that the bit selects, which drives
+* +/-5.6 uA differential into the folding nodes. While CK is low (CLK high)
+* one half of each side goes to VREFP and the other to VREFN, so each
+* folding node keeps the same common-mode current and carries no
+* differential current. In power-down every top is parked at VREFN.
+*
+* Half A of a side: VREFP when its bit is set or CK is low, else VREFN.
+* Half B of a side: VREFP when its bit is set and CK is high, else VREFN.
+.subckt figlin_dac VDD VSS VREFP VREFN D CK PD OUTP OUTN
 
 * ---------------------------------------------------------------------------
 * Select logic
@@ -15,45 +24,104 @@ XMdbn  DB   D    VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XMpep  PDL  PD   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
 XMpen  PDL  PD   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 
-* OUTP switch gate, low for D=1 while powered
-XMgp1  GP   D    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
-XMgp2  GP   PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
-XMgn1  GP   D    SP    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
-XMgn2  SP   PDL  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+* Phase: CKE is CK delayed and held low in power-down. D comes from the
+* flip-flop clocked on the same CK edge, so CKE must arrive later, or a half
+* briefly turns to the old bit. The three long stages keep D about 2 ns
+* ahead at ff_hot, and the active half still starts within 7 ns of the
+* falling CLK edge at ss_cold. The same delay moves both ends of the active
+* half, whose length stays T/2.
+XMq1p  CKX  CK   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
+XMq2p  CKX  PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
+XMq1n  CKX  CK   CKS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMq2n  CKS  PDL  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMr1p  CK1  CKX  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=1.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage, long channel
+XMr1n  CK1  CKX  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage, long channel
+XMr2p  CK2  CK1  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=1.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage, long channel
+XMr2n  CK2  CK1  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage, long channel
+XMr3p  CK3  CK2  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=1.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage, long channel
+XMr3n  CK3  CK2  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage, long channel
+XMr4p  CKEB CK3  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives two gates
+XMr4n  CKEB CK3  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ drives two gates
+XMr5p  CKE  CKEB VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives two gates
+XMr5n  CKE  CKEB VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ drives two gates
 
-* OUTN switch gate, low for D=0 while powered
-XMhp1  GN   DB   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
-XMhp2  GN   PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
-XMhn1  GN   DB   SN    VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
-XMhn2  SN   PDL  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+* Half A gates, GA = not(PDL and (bit or CKEB)), low selects VREFP
+XMap1  GAP  PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
+XMap2  GAP  D    APM   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ doubled for the stack
+XMap3  APM  CKEB VDD   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ doubled for the stack
+XMan1  GAP  PDL  APS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMan2  APS  D    VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMan3  APS  CKEB VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMbp1  GAN  PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMap1
+XMbp2  GAN  DB   ANM   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as XMap2
+XMbp3  ANM  CKEB VDD   VDD   sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ as XMap3
+XMbn1  GAN  PDL  ANS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMan1
+XMbn2  ANS  DB   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMan2
+XMbn3  ANS  CKEB VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMan3
+
+* Half B gates, GB = not(bit and CKE), low selects VREFP. CKE is low in
+* power-down.
+XMcp1  GBP  D    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
+XMcp2  GBP  CKE  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
+XMcn1  GBP  D    BPS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMcn2  BPS  CKE  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
+XMdp1  GBN  DB   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMcp1
+XMdp2  GBN  CKE  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMcp2
+XMdn1  GBN  DB   BNS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMcn1
+XMdn2  BNS  CKE  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMcn2
 
 * ---------------------------------------------------------------------------
 * Reference switches
 * ---------------------------------------------------------------------------
 * The PMOS n-well is tied to VREFP, so the switch has no body effect and
 * 1.2 V of gate drive at ss_cold. The VDD gate swing reaches past both
-* references, which turns each off switch off hard even at l=0.15.
-XMsp1  TOPP GP   VREFP VREFP sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Ron 0.6% of Rdac at ss_cold
-XMsn1  TOPP GP   VREFN VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Ron 0.2% of Rdac at ss_cold
-XMsp2  TOPN GN   VREFP VREFP sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMsp1
-XMsn2  TOPN GN   VREFN VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMsn1
+* references, which turns each off switch off hard even at l=0.15. Each
+* half keeps its own switches, so the switch stays 0.6% of its half.
+XMsap  TAP  GAP  VREFP VREFP sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Ron 0.6% of a half at ss_cold
+XMsan  TAP  GAP  VREFN VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Ron 0.2% of a half at ss_cold
+XMsbp  TBP  GBP  VREFP VREFP sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMsap
+XMsbn  TBP  GBP  VREFN VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMsan
+XMscp  TAN  GAN  VREFP VREFP sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMsap
+XMscn  TAN  GAN  VREFN VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMsan
+XMsdp  TBN  GBN  VREFP VREFP sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMsap
+XMsdn  TBN  GBN  VREFN VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMsan
 
 * ---------------------------------------------------------------------------
 * DAC resistors
 * ---------------------------------------------------------------------------
-XRp    TOPP OUTP VSS   sky130_fd_pr__res_high_po w=0.69 l=755                                       $ 356 kOhm, 2.8 uA differential
-XRn    TOPN OUTN VSS   sky130_fd_pr__res_high_po w=0.69 l=755                                       $ as XRp
+* Four halves of 356 kOhm: two in parallel give a side 178 kOhm, twice the
+* NRZ current while active, so the charge of a period and full scale are
+* those of the NRZ DAC with one 356 kOhm resistor a side.
+XRap   TAP  OUTP VSS   sky130_fd_pr__res_high_po w=0.69 l=755                                       $ 356 kOhm half
+XRbp   TBP  OUTP VSS   sky130_fd_pr__res_high_po w=0.69 l=755                                       $ as XRap
+XRan   TAN  OUTN VSS   sky130_fd_pr__res_high_po w=0.69 l=755                                       $ as XRap
+XRbn   TBN  OUTN VSS   sky130_fd_pr__res_high_po w=0.69 l=755                                       $ as XRap
 
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
 Cw_DB    DB    VSS  1f
-Cw_PDL   PDL   VSS  1f
-Cw_GP    GP    VSS  2f
-Cw_GN    GN    VSS  2f
-Cw_SP    SP    VSS  0.5f
-Cw_SN    SN    VSS  0.5f
-Cw_TOPP  TOPP  VSS  3f
-Cw_TOPN  TOPN  VSS  3f
+Cw_PDL   PDL   VSS  2f
+Cw_CKX   CKX   VSS  1f
+Cw_CKS   CKS   VSS  0.5f
+Cw_CK1   CK1   VSS  1f
+Cw_CK2   CK2   VSS  1f
+Cw_CK3   CK3   VSS  1f
+Cw_CKEB  CKEB  VSS  2f
+Cw_CKE   CKE   VSS  2f
+Cw_APM   APM   VSS  0.5f
+Cw_APS   APS   VSS  0.5f
+Cw_ANM   ANM   VSS  0.5f
+Cw_ANS   ANS   VSS  0.5f
+Cw_BPS   BPS   VSS  0.5f
+Cw_BNS   BNS   VSS  0.5f
+Cw_GAP   GAP   VSS  2f
+Cw_GAN   GAN   VSS  2f
+Cw_GBP   GBP   VSS  2f
+Cw_GBN   GBN   VSS  2f
+Cw_TAP   TAP   VSS  3f
+Cw_TBP   TBP   VSS  3f
+Cw_TAN   TAN   VSS  3f
+Cw_TBN   TBN   VSS  3f
 
 .ends figlin_dac

@@ -27,23 +27,28 @@ XT2   sn    tb    VSS   VSS sky130_fd_pr__nfet_01v8 w=2  l=8   ad=0.58  as=0.58 
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
-* fixed part, 0.8 uA
-XL1   OUTP  ISNK  lp    VDD sky130_fd_pr__pfet_01v8 w=16 l=20  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 0.8 of XDP1, long for gain
-XL2   OUTN  ISNK  ln    VDD sky130_fd_pr__pfet_01v8 w=16 l=20  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ as XL1
-XRL1  VDD   lp    VSS       sky130_fd_pr__res_high_po w=0.35 l=150                                   $ 0.12 V, doubles output resistance
-XRL2  VDD   ln    VSS       sky130_fd_pr__res_high_po w=0.35 l=150                                   $ as XRL1
+* fixed part, 0.6 uA
+XL1   OUTP  ISNK  lp    VDD sky130_fd_pr__pfet_01v8 w=12 l=20  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 0.6 of XDP1, long for gain
+XL2   OUTN  ISNK  ln    VDD sky130_fd_pr__pfet_01v8 w=12 l=20  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ as XL1
+XRL1  VDD   lp    VSS       sky130_fd_pr__res_high_po w=0.35 l=200                                   $ 0.12 V, doubles output resistance
+XRL2  VDD   ln    VSS       sky130_fd_pr__res_high_po w=0.35 l=200                                   $ as XRL1
 
-* CMFB part, 0.2 uA
-XK1   OUTP  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ small gate keeps CMO fast
-XK2   OUTN  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ as XK1
+* CMFB part, 0.4 uA
+* The tails and the fixed loads come from different bias lines, and their
+* mismatch must be taken up by this part. Two units a side double the
+* loop's authority over it, and so halve the common-mode error.
+XK1a  OUTP  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit of XCY, small gate keeps CMO fast
+XK1b  OUTP  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
+XK2a  OUTN  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
+XK2b  OUTN  CMI   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
 
 * ---------------------------------------------------------------------------
 * Integrating capacitor and zero
 * ---------------------------------------------------------------------------
-XRZ1  OUTP  rz1   VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ 4 x 175 um, about 700 kOhm
-XRZ2  rz1   za    VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ segment
-XRZ3  zb    rz3   VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ segment
-XRZ4  rz3   OUTN  VSS       sky130_fd_pr__res_high_po w=0.35 l=175                                   $ segment
+XRZ1  OUTP  rz1   VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ 4 x 130 um, about 520 kOhm, tau_z 2.0T at tt with the return-to-zero DAC
+XRZ2  rz1   za    VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ segment
+XRZ3  zb    rz3   VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ segment
+XRZ4  rz3   OUTN  VSS       sky130_fd_pr__res_high_po w=0.35 l=130                                   $ segment
 
 * C2, antiparallel halves of 7.5 pF
 XC2a  za    zb              sky130_fd_pr__cap_mim_m3_1 w=30 l=31                                     $ 8 units, 15 pF
@@ -70,17 +75,19 @@ XRN1  tb    tb    VSS   VSS sky130_fd_pr__nfet_01v8 w=2  l=8   ad=0.58  as=0.58 
 * ---------------------------------------------------------------------------
 * Common-mode feedback
 * ---------------------------------------------------------------------------
-XCA   cx    OUTP  ct1   VSS sky130_fd_pr__nfet_01v8 w=1  l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ senses OUTP, no resistive load
-XCB   CMO   ISRC  ct1   VSS sky130_fd_pr__nfet_01v8 w=1  l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ as XCA
-XCC   cx    OUTN  ct2   VSS sky130_fd_pr__nfet_01v8 w=1  l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ senses OUTN
-XCD   CMO   ISRC  ct2   VSS sky130_fd_pr__nfet_01v8 w=1  l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ as XCA
-XCT1  ct1   tb    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.6 l=8  ad=0.46  as=0.46  pd=3.78   ps=3.78   $ 0.8 uA, balances XK at 0.2 uA
-XCT2  ct2   tb    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.6 l=8  ad=0.46  as=0.46  pd=3.78   ps=3.78   $ 0.8 uA, balances XK at 0.2 uA
+* Each pair compares one output with the reference, so a differential swing
+* cancels in CMO even where the pairs limit.
+XCA   cx    OUTP  ct1   VSS sky130_fd_pr__nfet_01v8 w=4  l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ senses OUTP, moderate inversion for gm
+XCB   CMO   ISRC  ct1   VSS sky130_fd_pr__nfet_01v8 w=4  l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ as XCA
+XCC   cx    OUTN  ct2   VSS sky130_fd_pr__nfet_01v8 w=4  l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ senses OUTN
+XCD   CMO   ISRC  ct2   VSS sky130_fd_pr__nfet_01v8 w=4  l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ as XCA
+XCT1  ct1   tb    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.6 l=8  ad=0.46  as=0.46  pd=3.78   ps=3.78   $ 0.8 uA, sets XK at 0.2 uA a unit
+XCT2  ct2   tb    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.6 l=8  ad=0.46  as=0.46  pd=3.78   ps=3.78   $ as XCT1
 XCXa  cx    cx    VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ matches XCY
 XCXb  cx    cx    VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
 XCXc  cx    cx    VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
 XCXd  cx    cx    VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
-XCYa  CMO   CMO   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ four units of XK1
+XCYa  CMO   CMO   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ four units of XK1a
 XCYb  CMO   CMO   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
 XCYc  CMO   CMO   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit
 XCYd  CMO   CMO   VDD   VDD sky130_fd_pr__pfet_01v8 w=1  l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ unit

@@ -59,30 +59,48 @@ XUN3  pg    su    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12  as=0.12 
 * ---------------------------------------------------------------------------
 XON1  ISNK1 ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit of XMN1
 XON2  ISNK2 ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit of XMN1
-XOP1  ISRC1 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=8  l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ unit of XMP1
+XOP1  ISRC1 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=11 l=4   ad=3.19  as=3.19  pd=22.58  ps=22.58  $ 11/8 of XMP1, 3 uA left in each folding cascode at full scale
 XOP2  ISRC2 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=8  l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ unit of XMP1
 
 * ---------------------------------------------------------------------------
 * Line boost at release
 * ---------------------------------------------------------------------------
-* For about 4 us after release the ISNK lines carry 3 to 3.8 times their
-* final current and ISRC1 about 2.5 times, because the integrator mirrors
-* hang tens of pF on these lines. ISRC1 is kept low because the int1 diode
-* there is degenerated. A larger boost drives it far above its final level,
-* from where it recovers slowly through the degeneration. ISRC2 gets no
-* boost. Its load is about 1 pF, and a boost would pull the int2 common-mode
+* For about 3.6 us after release ISNK2 carries 3 to 3.8 times its final
+* current and ISRC1 about 2.5 times, because the integrator mirrors hang
+* tens of pF on these lines. ISRC1 is kept low because the int1 diode there
+* is degenerated. A larger boost drives it far above its final level, from
+* where it recovers slowly through the degeneration. ISRC2 gets no boost.
+* Its load is about 1 pF, and a boost would pull the int2 common-mode
 * reference to VDD.
+*
+* ISNK1 is boosted for about 6.6 us instead. int1 takes its reference and
+* cascode gates off this line through 2 MOhm, and the longer boost brings
+* that filter to its final level by the time the boost ends. Do not stretch
+* it further. While it lasts the int1 tails outrun the sinks and hold the
+* folding nodes high, so int1 cannot settle before it ends.
 
-* release timer, no static current in either state
-XRT1  PDB   rt1   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ 5 x 220 um with XCT gives 4 us
+* short timer, no static current in either state
+XRT1  PDB   rt1   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ 5 x 220 um with XCT gives 3.6 us
 XRT2  rt1   rt2   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
 XRT3  rt2   rt3   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
 XRT4  rt3   rt4   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
 XRT5  rt4   tmr   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
-XCT1  tmr   VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ 4 x 1.8 pF
+XCT1  tmr   VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ 3 x 1.8 pF
 XCT2  tmr   VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ unit
 XCT3  tmr   VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ unit
-XCT4  tmr   VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ unit
+
+* long timer for ISNK1, its own ladder so that it does not load tmr
+XRL1  PDB   rl1   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ 7 x 220 um with XCL gives 6.6 us
+XRL2  rl1   rl2   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
+XRL3  rl2   rl3   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
+XRL4  rl3   rl4   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
+XRL5  rl4   rl5   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
+XRL6  rl5   rl6   VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
+XRL7  rl6   tmrl  VSS       sky130_fd_pr__res_high_po w=0.35 l=220                                   $ segment
+XCL1  tmrl  VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ 4 x 1.8 pF
+XCL2  tmrl  VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ unit
+XCL3  tmrl  VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ unit
+XCL4  tmrl  VSS             sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                     $ unit
 
 * boost enable
 XTP1  tmrb  tmr   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12  as=0.12  pd=1.42   ps=1.42   $ long, limits crowbar on the ramp
@@ -94,8 +112,18 @@ XTN3  tn2   PDB   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XTP4  be    beb   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26   $ balanced inverter
 XTN4  be    beb   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ balanced inverter
 
+* long boost enable
+XLP1  tmrlb tmrl  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12  as=0.12  pd=1.42   ps=1.42   $ as XTP1
+XLN1  tmrlb tmrl  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12  as=0.12  pd=1.42   ps=1.42   $ as XTN1
+XLP2  belb  tmrlb VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum NAND
+XLP3  belb  PDB   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum NAND
+XLN2  belb  tmrlb ln2   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum NAND
+XLN3  ln2   PDB   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ minimum NAND
+XLP4  bel   belb  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26   $ balanced inverter
+XLN4  bel   belb  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ balanced inverter
+
 * sink boost on ISNK lines
-XBN1  ISNK1 be    bn1   VSS sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ switch, small drop at 5 uA
+XBN1  ISNK1 bel   bn1   VSS sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ switch, small drop at 5 uA
 XBM1  bn1   ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=5  l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ short L keeps ng light
 XBN2  ISNK2 be    bn2   VSS sky130_fd_pr__nfet_01v8 w=4  l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ switch
 XBM2  bn2   ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=5  l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ as XBM1
@@ -121,6 +149,17 @@ Cw_rt3   rt3   VSS 2f
 Cw_rt4   rt4   VSS 2f
 Cw_tmr   tmr   VSS 5f
 Cw_tmrb  tmrb  VSS 2f
+Cw_rl1   rl1   VSS 2f
+Cw_rl2   rl2   VSS 2f
+Cw_rl3   rl3   VSS 2f
+Cw_rl4   rl4   VSS 2f
+Cw_rl5   rl5   VSS 2f
+Cw_rl6   rl6   VSS 2f
+Cw_tmrl  tmrl  VSS 5f
+Cw_tmrlb tmrlb VSS 2f
+Cw_ln2   ln2   VSS 1f
+Cw_belb  belb  VSS 8f
+Cw_bel   bel   VSS 8f
 Cw_tn2   tn2   VSS 1f
 Cw_beb   beb   VSS 8f
 Cw_be    be    VSS 8f

@@ -40,7 +40,7 @@ PARAMETERS = (
     "gm1_s", "g2_a_v2", "g3_a_v3", "int1_offset_v", "idac1_a", "idac0_a", "c1_f", "g1o_s",
     "gm2_s", "g2o_s", "rz_ohm", "c2_f",
     "noise_white_v2hz", "noise_flicker_v2", "noise_alpha",
-    "cmp_offset_v", "dac_delay_s", "wake_settle_s",
+    "cmp_offset_v", "dac_on_delay_s", "dac_off_delay_s", "wake_settle_s",
 )
 
 

@@ -42,12 +42,13 @@ FINE_STEP_V = 1e-4
 FINE_HALF_SPAN_V = 1.5e-3
 FIRST_EDGE = 4
 
-# DAC edge run: edge 4 reads +1 mV after -300 mV
+# DAC pulse run: edge 4 reads +1 mV after -300 mV, and the active half that
+# follows is timed at half its level
 DAC_EDGE = 4
 DAC_FIRST_CLOCK_S = 2e-6
-DAC_STOP_S = 21.5e-6
+DAC_STOP_S = 22.5e-6
 DAC_MAX_STEP_S = 20e-9
-DAC_TOP_LEVEL_V = 0.7
+DAC_LEVEL_SPAN = (0.85, 0.98)
 
 # ngspice goes on after some failures and still exits with 0.
 FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix", re.IGNORECASE)
@@ -211,7 +212,7 @@ def transfer_fit(voltage, current_low, current_high, amplitude=TONE_AMPLITUDE_V,
         "int1_offset_v": coefficients[0] / gm,
         "idac1_a": idac_high,
         "idac0_a": idac_low,
-        "dac_full_scale_v": idac_low / gm,
+        "dac_active_v": idac_low / gm,
         "g2_taylor_a_v2": coefficients[2],
         "g3_taylor_a_v3": coefficients[3],
         "hd3_fit_dbc": distortion_dbc(model, amplitude, 3),
@@ -432,27 +433,60 @@ def crossing(time, values, level, start, stop, rising=True):
     return None
 
 
-def dac_timing(time, clock, strongarm_clock, latch, dac_top, edge=DAC_EDGE):
-    """DAC edge after the rising clock edge, and the StrongARM decision time."""
-    time, clock, strongarm_clock, latch, dac_top = distinct_times(time, clock, strongarm_clock, latch, dac_top)
+def clock_edge(time, clock, start, stop, rising=True):
+    edge = crossing(time, clock, np.max(clock) / 2, start, stop, rising)
+    if edge is None:
+        kind = "rising" if rising else "falling"
+        raise BlockError(f"dac_delay.sp: no {kind} clock edge from {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
+    return edge
+
+
+def dac_timing(time, clock, strongarm_clock, latch, current_p, current_n, edge=DAC_EDGE):
+    """DAC turn-on after the falling clock edge, turn-off after the next rising edge, active level and decision time.
+
+    The differential DAC current is timed where it crosses half its active
+    level, each edge within its own half period.
+    """
+    time, clock, strongarm_clock, latch, current_p, current_n = distinct_times(
+        time, clock, strongarm_clock, latch, current_p, current_n
+    )
+    current = current_p - current_n
     moment = DAC_FIRST_CLOCK_S + edge * PERIOD_S
-    half = np.max(clock) / 2
-    clock_edge = crossing(time, clock, half, moment - 20e-9, moment + 50e-9)
-    if clock_edge is None:
-        raise BlockError(f"dac_delay.sp: no clock edge at edge {edge}")
-    if np.interp(clock_edge - 10e-9, time, dac_top) >= DAC_TOP_LEVEL_V:
-        raise BlockError("dac_delay.sp: the DAC top was already high before the 1 mV decision")
-    names = ("StrongARM clock edge", "latch decision", "DAC edge")
-    found = [
-        clock_edge,
-        crossing(time, strongarm_clock, half, moment - 20e-9, moment + 50e-9),
-        crossing(time, latch, half, moment, moment + 0.9 * PERIOD_S),
-        crossing(time, dac_top, DAC_TOP_LEVEL_V, moment, moment + 0.9 * PERIOD_S),
-    ]
-    for name, value in zip(names, found[1:]):
+    rise = clock_edge(time, clock, moment - 20e-9, moment + 50e-9)
+    fall = clock_edge(time, clock, rise, rise + PERIOD_S, rising=False)
+    next_rise = clock_edge(time, clock, fall, fall + PERIOD_S)
+
+    span = (time >= moment + DAC_LEVEL_SPAN[0] * PERIOD_S) & (time <= moment + DAC_LEVEL_SPAN[1] * PERIOD_S)
+    if not np.any(span):
+        raise BlockError("dac_delay.sp: no points in the active half")
+    active = float(np.mean(current[span]))
+    if active <= 0:
+        raise BlockError(f"dac_delay.sp: the DAC drives {active:.4g} A for a +1 mV decision, not a positive current")
+    idle = np.interp(fall - 10e-9, time, current)
+    if abs(idle) >= active / 4:
+        raise BlockError(f"dac_delay.sp: {idle:.4g} A flows before the falling edge, so the DAC does not return to zero")
+
+    turn_on = crossing(time, current, active / 2, fall, fall + PERIOD_S / 2)
+    turn_off = crossing(time, current, active / 2, next_rise, next_rise + PERIOD_S / 2, rising=False)
+    strongarm = crossing(time, strongarm_clock, np.max(clock) / 2, moment - 20e-9, moment + 50e-9)
+    decision = crossing(time, latch, np.max(clock) / 2, moment, moment + 0.9 * PERIOD_S)
+    found = {"DAC turn-on": turn_on, "DAC turn-off": turn_off, "StrongARM clock edge": strongarm, "latch decision": decision}
+    for name, value in found.items():
         if value is None:
             raise BlockError(f"dac_delay.sp: no {name} after edge {edge}")
-    return found[3] - found[0], found[2] - found[1]
+    return {
+        "dac_on_delay_s": turn_on - fall,
+        "dac_off_delay_s": turn_off - next_rise,
+        "dac_pulse_a": active,
+        "clock_high_s": fall - rise,
+        "cmp_decision_s": decision - strongarm,
+    }
+
+
+def dac_full_scale(parameters, period=PERIOD_S):
+    """Input that balances the DAC's mean current over a period of a 50% clock."""
+    active = (period / 2 - parameters["dac_on_delay_s"] + parameters["dac_off_delay_s"]) / period
+    return (parameters["idac0_a"] - parameters["idac1_a"]) / 2 * active / parameters["gm1_s"]
 
 
 # ---------------------------------------------------------------------------
@@ -540,9 +574,7 @@ def comparator_offset(folder, header, netlist, timings):
 def dac_delay(folder, header, netlist, timings):
     deck = render("dac_delay.sp", folder, header, netlist, tstop=DAC_STOP_S, tmax=DAC_MAX_STEP_S)
     run_deck(deck, timings)
-    time, clock, strongarm_clock, latch, dac_top = table(folder, deck.name, "dac_delay.dat", 5)
-    delay, decision = dac_timing(time, clock, strongarm_clock, latch, dac_top)
-    return {"dac_delay_s": delay, "cmp_decision_s": decision}
+    return dac_timing(*table(folder, deck.name, "dac_delay.dat", 6))
 
 
 def block_parameters(folder, header, netlist, timings=None):
@@ -554,6 +586,8 @@ def block_parameters(folder, header, netlist, timings=None):
     for step in (int1_transfer, loop_response, int1_noise, comparator_offset, dac_delay):
         parameters.update(step(folder, header, netlist, timings))
     parameters["tau_z_s"] = parameters["rz_ohm"] * parameters["c2_f"]
+    parameters["tau_z_periods"] = parameters["tau_z_s"] / PERIOD_S
+    parameters["dac_full_scale_v"] = dac_full_scale(parameters)
     parameters["a1_db"] = 20 * math.log10(parameters["gm1_s"] / parameters["g1o_s"])
     parameters["a2_db"] = 20 * math.log10(parameters["gm2_s"] / parameters["g2o_s"])
     for name, value in parameters.items():

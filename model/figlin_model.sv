@@ -27,7 +27,7 @@ module figlin_model (
     real gm1, g2, g3, offset, idac1, idac0, c1, g1o;
     real gm2, g2o, rz, c2;
     real noise_white, noise_flicker, noise_alpha;
-    real cmp_offset, dac_delay, wake_settle;
+    real cmp_offset, dac_on_delay, dac_off_delay, wake_settle;
     int  noise_on;
     int  seed;
 
@@ -39,7 +39,9 @@ module figlin_model (
     real noise;
     real wake;
     real release_time;
-    logic decision, held;
+    real clock_high = CLOCK_PERIOD_NS / 2.0;
+    real last_rise  = -1.0;
+    logic decision;
     real flicker [FLICKER_POLES];
     real flicker_pole [FLICKER_POLES];
     real flicker_sigma [FLICKER_POLES];
@@ -87,13 +89,16 @@ module figlin_model (
         noise_flicker = lookup(file, "noise_flicker_v2");
         noise_alpha   = lookup(file, "noise_alpha");
         cmp_offset    = lookup(file, "cmp_offset_v");
-        dac_delay     = lookup(file, "dac_delay_s");
+        dac_on_delay  = lookup(file, "dac_on_delay_s");
+        dac_off_delay = lookup(file, "dac_off_delay_s");
         wake_settle   = lookup(file, "wake_settle_s");
         $fclose(file);
         if (c1 <= 0.0 || c2 <= 0.0 || rz < 0.0 || wake_settle <= 0.0)
             $fatal(1, "figlin_model: capacitances and wake-up time must be positive");
-        if (dac_delay <= 0.0 || dac_delay >= CLOCK_PERIOD_NS * 1e-9)
-            $fatal(1, "figlin_model: DAC delay %g s lies outside the clock period", dac_delay);
+        if (dac_on_delay <= 0.0 || dac_on_delay >= CLOCK_PERIOD_NS * 0.25e-9)
+            $fatal(1, "figlin_model: DAC turn-on delay %g s lies outside a quarter period", dac_on_delay);
+        if (dac_off_delay <= 0.0 || dac_off_delay >= CLOCK_PERIOD_NS * 0.25e-9)
+            $fatal(1, "figlin_model: DAC turn-off delay %g s lies outside a quarter period", dac_off_delay);
         if (!$value$plusargs("noise=%d", noise_on)) noise_on = 1;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
     end
@@ -163,7 +168,6 @@ module figlin_model (
         v2 = 0.0;
         idac = 0.0;
         wake = 0.0;
-        held = 1'b0;
         bs = 1'b0;
         release_time = 1.0e9;
     endtask
@@ -171,10 +175,23 @@ module figlin_model (
     // ------------------------------------------------------------------------
     // Clocked loop
     // ------------------------------------------------------------------------
-    // The comparator decides on the rising edge. The flip-flop passes the bit
-    // to BS and the DAC dac_delay later, which splits one sub-step exactly.
+    // The comparator decides on the rising edge. The return-to-zero DAC
+    // drives the new bit's active level from the falling edge plus
+    // dac_on_delay to the next rising edge plus dac_off_delay, and nothing
+    // otherwise. BS takes the bit with the DAC. Each DAC edge splits its
+    // sub-step exactly.
+    real mark;
+
+    // Integrate up to `target`, and wait there unless `hold` is clear
+    task automatic span(input real target, input bit hold);
+        if (target > mark) advance((target - mark) * 1e-9);
+        mark = target;
+        if (hold && target > $realtime) #(target - $realtime);
+    endtask
+
     initial begin : loop
-        real step, period, last_edge, now, switch_at, left;
+        real step, period, last_edge, now, step_end, on_at, off_at;
+        bit on_pending, off_pending;
         int k;
         #0;
         start_noise();
@@ -186,6 +203,7 @@ module figlin_model (
             now = $realtime;
             if (last_edge >= 0.0) period = now - last_edge;
             last_edge = now;
+            mark = now;
 
             if (pd) begin
                 power_down();
@@ -193,34 +211,44 @@ module figlin_model (
                 if (release_time > 1.0e8) release_time = now * 1e-9;
                 decision = (v2 - cmp_offset > 0.0);
                 draw_noise();
-                switch_at = now + dac_delay * 1e9;
+                off_at = now + dac_off_delay * 1e9;
+                on_at = now + clock_high + dac_on_delay * 1e9;
+                off_pending = 1'b1;
+                on_pending = 1'b1;
                 step = period / STEPS;
 
-                // all but the last sub-step; the next edge closes the period
-                for (k = 0; k < STEPS - 1; k++) begin
+                // the last sub-step is integrated at once, so that the loop
+                // is back at the next edge in time to read v2
+                for (k = 0; k < STEPS; k++) begin
                     update_wake();
-                    if (now < switch_at && now + step >= switch_at) begin
-                        advance((switch_at - now) * 1e-9);
-                        #(switch_at - now);
-                        held = decision;
-                        bs = decision;
-                        idac = held ? idac1 : idac0;
-                        advance((now + step - switch_at) * 1e-9);
-                        #(now + step - switch_at);
-                    end else begin
-                        advance(step * 1e-9);
-                        #(step);
+                    step_end = now + step;
+                    if (off_pending && off_at <= step_end) begin
+                        span(off_at, 1'b1);
+                        idac = 0.0;
+                        off_pending = 1'b0;
                     end
-                    now = now + step;
+                    if (on_pending && on_at <= step_end && !pd) begin
+                        span(on_at, 1'b1);
+                        on_pending = 1'b0;
+                        if (!pd) begin
+                            bs = decision;
+                            idac = decision ? idac1 : idac0;
+                        end
+                    end
                     if (pd) break;
-                end
-                if (!pd) begin
-                    update_wake();
-                    left = now + step - $realtime;
-                    if (left > 0.0) advance(left * 1e-9);
+                    span(step_end, k < STEPS - 1);
+                    now = step_end;
+                    if (pd) break;
                 end
             end
         end
+    end
+
+    // Clock high time, for the DAC turn-on of the next period
+    always @(posedge clk) last_rise = $realtime;
+
+    always @(negedge clk) begin
+        if (last_rise >= 0.0) clock_high = $realtime - last_rise;
     end
 
     // Power-down forces BS low at once and holds the loop empty

@@ -51,8 +51,22 @@ def test_density_follows_input(compiled, share):
 
 
 def test_halved_dac_doubles_the_density_swing(compiled, tmp_path):
-    params = variant(tmp_path, "half_dac", idac1_a=-1.5e-6, idac0_a=1.5e-6)
+    params = variant(tmp_path, "half_dac", idac1_a=-3e-6, idac0_a=3e-6)
     assert model_bench.model_window(compiled, params, 0.25) == pytest.approx(0.75, abs=0.01)
+
+
+def test_late_turn_on_shortens_the_dac_pulse(compiled, tmp_path):
+    # the pulse lasts T/2 - 400 ns + 3 ns, so the mean DAC level falls to 0.797
+    params = variant(tmp_path, "late_dac", dac_on_delay_s=400e-9)
+    scale = (1953.125 - 400 + 3) / 1953.125
+    assert model_bench.model_window(compiled, params, 0.25) == pytest.approx(0.5 * (1 + 0.25 / scale), abs=0.01)
+
+
+@pytest.mark.parametrize("key", ["dac_on_delay_s", "dac_off_delay_s"])
+def test_dac_delay_beyond_a_quarter_period_fails(compiled, tmp_path, key):
+    params = variant(tmp_path, "slow_dac", **{key: 1e-6})
+    with pytest.raises(model_bench.BenchError, match="quarter period"):
+        model_bench.model_window(compiled, params, 0.25)
 
 
 def test_offset_shifts_the_density(compiled, tmp_path):

@@ -23,7 +23,7 @@ P = np.polynomial.polynomial
 # ---------------------------------------------------------------------------
 # int1 transfer
 # ---------------------------------------------------------------------------
-def transfer(gm=7e-6, offset=2e-3, g2=0.0, g3=0.0, g4=0.0, g5=0.0, idac=1.4e-6):
+def transfer(gm=7e-6, offset=2e-3, g2=0.0, g3=0.0, g4=0.0, g5=0.0, idac=2.8e-6):
     voltage = model_blocks.sweep_grid()
     base = P.polyval(voltage, [gm * offset, gm, g2, g3, g4, g5])
     return voltage, base + idac, base - idac
@@ -32,15 +32,15 @@ def transfer(gm=7e-6, offset=2e-3, g2=0.0, g3=0.0, g4=0.0, g5=0.0, idac=1.4e-6):
 @pytest.mark.parametrize("g3", [-3e-7, 2e-7])
 @pytest.mark.parametrize("offset", [-4e-3, 3e-3])
 def test_cubic_transfer(g3, offset):
-    result = model_blocks.transfer_fit(*transfer(gm=7e-6, offset=offset, g2=5e-8, g3=g3, idac=1.4e-6))
+    result = model_blocks.transfer_fit(*transfer(gm=7e-6, offset=offset, g2=5e-8, g3=g3, idac=2.8e-6))
     assert result["gm1_s"] == pytest.approx(7e-6, rel=1e-9)
     assert result["int1_offset_v"] == pytest.approx(offset, rel=1e-6)
     assert result["g2_a_v2"] == pytest.approx(5e-8, rel=1e-6)
     assert result["g3_a_v3"] == pytest.approx(g3, rel=1e-6)
     assert result["g3_taylor_a_v3"] == pytest.approx(g3, rel=1e-6)
-    assert result["idac1_a"] == pytest.approx(-1.4e-6, rel=1e-9)
-    assert result["idac0_a"] == pytest.approx(1.4e-6, rel=1e-9)
-    assert result["dac_full_scale_v"] == pytest.approx(0.2, rel=1e-9)
+    assert result["idac1_a"] == pytest.approx(-2.8e-6, rel=1e-9)
+    assert result["idac0_a"] == pytest.approx(2.8e-6, rel=1e-9)
+    assert result["dac_active_v"] == pytest.approx(0.4, rel=1e-9)
 
 
 def test_hd3_of_a_known_cubic():
@@ -63,10 +63,10 @@ def test_higher_terms_fold_into_the_harmonic_equivalents():
 
 
 def test_dac_states_average_out():
-    voltage, low, high = transfer(gm=7e-6, offset=0.0, idac=1.4e-6)
+    voltage, low, high = transfer(gm=7e-6, offset=0.0, idac=2.8e-6)
     result = model_blocks.transfer_fit(voltage, low + 2e-8, high + 2e-8)
     assert result["int1_offset_v"] == pytest.approx(2e-8 / 7e-6, rel=1e-6)
-    assert result["idac0_a"] == pytest.approx(1.4e-6, rel=1e-9)
+    assert result["idac0_a"] == pytest.approx(2.8e-6, rel=1e-9)
 
 
 def test_swapped_dac_states_fail():
@@ -270,33 +270,67 @@ def test_repeated_time_points_are_kept_once():
         model_blocks.edge_decisions(time[::-1], output, level, 30)
 
 
-def dac_record(delay=1955.5e-9, decision=1.7e-9, vdd=1.8):
+def dac_record(on=3.5e-9, off=3.2e-9, level=5.4e-6, decision=1.7e-9, vdd=1.8, high=PERIOD / 2):
+    # bits 0, 1, 0 and 1 from edges 1 to 4, each driven from the falling
+    # clock edge plus `on` to the next rising edge plus `off`
     time = np.arange(0, model_blocks.DAC_STOP_S, 1e-10)
-    edge = model_blocks.DAC_FIRST_CLOCK_S + model_blocks.DAC_EDGE * PERIOD
-    phase = (time - model_blocks.DAC_FIRST_CLOCK_S) % PERIOD
-    clock = np.where((time >= model_blocks.DAC_FIRST_CLOCK_S) & (phase < PERIOD / 2), vdd, 0.0)
+    first = model_blocks.DAC_FIRST_CLOCK_S
+    edge = first + model_blocks.DAC_EDGE * PERIOD
+    phase = (time - first) % PERIOD
+    cycle = np.floor((time - first) / PERIOD)
+    clock = np.where((time >= first) & (phase < high), vdd, 0.0)
     strongarm = clock.copy()
     latch = np.where(time >= edge + decision, vdd, 0.0)
-    top = np.where(time >= edge + delay, 1.2, 0.2)
-    return time, clock, strongarm, latch, top
+    owner = np.where(phase < high + on, cycle - 1, cycle)
+    active = (phase >= high + on) | (phase < off)
+    sign = np.where(owner % 2 == 0, 1.0, -1.0)
+    current = np.where((time >= first + high + on) & (owner >= 1) & active, sign * level, 0.0)
+    common = 0.3e-6
+    return time, clock, strongarm, latch, common + current / 2, common - current / 2
 
 
 def test_dac_timing():
-    delay, decision = model_blocks.dac_timing(*dac_record())
-    assert delay == pytest.approx(1955.5e-9, abs=0.2e-9)
-    assert decision == pytest.approx(1.7e-9, abs=0.2e-9)
+    timing = model_blocks.dac_timing(*dac_record())
+    assert timing["dac_on_delay_s"] == pytest.approx(3.5e-9, abs=0.2e-9)
+    assert timing["dac_off_delay_s"] == pytest.approx(3.2e-9, abs=0.2e-9)
+    assert timing["dac_pulse_a"] == pytest.approx(5.4e-6, rel=1e-9)
+    assert timing["clock_high_s"] == pytest.approx(PERIOD / 2, abs=0.2e-9)
+    assert timing["cmp_decision_s"] == pytest.approx(1.7e-9, abs=0.2e-9)
 
 
-def test_dac_already_high_fails():
-    time, clock, strongarm, latch, top = dac_record()
-    with pytest.raises(BlockError, match="already high"):
-        model_blocks.dac_timing(time, clock, strongarm, latch, np.full_like(top, 1.2))
+def test_dac_timing_follows_the_clock_duty():
+    timing = model_blocks.dac_timing(*dac_record(on=6e-9, off=1e-9, high=0.45 * PERIOD))
+    assert timing["dac_on_delay_s"] == pytest.approx(6e-9, abs=0.2e-9)
+    assert timing["dac_off_delay_s"] == pytest.approx(1e-9, abs=0.2e-9)
+    assert timing["clock_high_s"] == pytest.approx(0.45 * PERIOD, abs=0.2e-9)
 
 
-def test_dac_edge_missing_fails():
-    time, clock, strongarm, latch, top = dac_record()
-    with pytest.raises(BlockError, match="no DAC edge"):
-        model_blocks.dac_timing(time, clock, strongarm, latch, np.full_like(top, 0.2))
+def test_dac_held_on_fails():
+    time, clock, strongarm, latch, plus, minus = dac_record()
+    with pytest.raises(BlockError, match="does not return to zero"):
+        model_blocks.dac_timing(time, clock, strongarm, latch, np.full_like(plus, 2.7e-6), np.full_like(minus, -2.7e-6))
+
+
+def test_dac_of_the_wrong_sign_fails():
+    time, clock, strongarm, latch, plus, minus = dac_record()
+    with pytest.raises(BlockError, match="not a positive current"):
+        model_blocks.dac_timing(time, clock, strongarm, latch, minus, plus)
+
+
+def test_dac_pulse_missing_its_turn_off_fails():
+    time, clock, strongarm, latch, plus, minus = dac_record()
+    late = time > model_blocks.DAC_FIRST_CLOCK_S + (model_blocks.DAC_EDGE + 0.9) * PERIOD
+    plus, minus = plus.copy(), minus.copy()
+    plus[late], minus[late] = 3e-6, -2.4e-6
+    with pytest.raises(BlockError, match="no DAC turn-off"):
+        model_blocks.dac_timing(time, clock, strongarm, latch, plus, minus)
+
+
+def test_dac_full_scale_over_a_period():
+    parameters = {"idac0_a": 2.8e-6, "idac1_a": -2.8e-6, "gm1_s": 7e-6, "dac_on_delay_s": 4e-9, "dac_off_delay_s": 4e-9}
+    assert model_blocks.dac_full_scale(parameters) == pytest.approx(0.2, rel=1e-12)
+    parameters["dac_on_delay_s"] = PERIOD / 4
+    assert model_blocks.dac_full_scale(parameters) == pytest.approx(0.1 + 0.4 * 4e-9 / PERIOD, rel=1e-12)
 
 
 # ---------------------------------------------------------------------------

@@ -30,13 +30,12 @@ Cstp  stpf  0     1p
 Esp   sp_s  0 vol = {vc} + v(stpf)/2
 Esn   sn_s  0 vol = {vc} - v(stpf)/2
 
-* int2 output impedance
+* int2 output impedance, Rz of 520 kOhm split around a floating 15 pF C2
 Rsp   sp_s  c2p   5k
 Rsn   sn_s  c2n   5k
-Cc2p  c2p   0     15p
-Cc2n  c2n   0     15p
-Rzp   c2p   v2p   700k
-Rzn   c2n   v2n   700k
+Cc2   c2p   c2n   15p
+Rzp   c2p   v2p   260k
+Rzn   c2n   v2n   260k
 Xcmp  vdd 0 v2p v2n ckc ckd cpd q                        figlin_cmp
 Cq    q     0     20f
 

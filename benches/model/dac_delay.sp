@@ -1,9 +1,9 @@
-Figlin retimed DAC edge for the real-number model
+Figlin return-to-zero DAC edges for the real-number model
 .include @header@
 .include @netlist@
 
 * ---------------------------------------------------------------------------
-* dac_delay.sp : DAC edge after the rising clock edge for a 1 mV input
+* dac_delay.sp : DAC pulse edges after a 1 mV decision
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -32,7 +32,8 @@ Rpd    pds    pd     2k
 * ---------------------------------------------------------------------------
 * Each level is set at the falling CLK edge before the rising edge that reads
 * it. Edges 1 to 3 read -300 mV, +300 mV and -300 mV, so the DAC toggles and
-* the latch is low before edge 4, which reads +1 mV.
+* the latch is low before edge 4, which reads +1 mV. The active half after
+* edge 4 turns on after the falling edge and off after edge 5.
 .param vcm = 1.0
 Vsp    sp     0      pwl(0 {vcm-0.15}
 + {2u+1.5*period} {vcm-0.15} {2u+1.5*period+10n} {vcm+0.15} {2u+2.5*period} {vcm+0.15} {2u+2.5*period+10n} {vcm-0.15}
@@ -41,20 +42,23 @@ Vsn    sn     0      pwl(0 {vcm+0.15}
 + {2u+1.5*period} {vcm+0.15} {2u+1.5*period+10n} {vcm-0.15} {2u+2.5*period} {vcm-0.15} {2u+2.5*period+10n} {vcm+0.15}
 + {2u+3.5*period} {vcm+0.15} {2u+3.5*period+10n} {vcm-0.0005})
 
-* int2 output impedance, 15 pF behind 700 kOhm on each side
+* int2 output impedance, Rz of 520 kOhm split around a floating 15 pF C2
 Rsp    sp     c2p    5k
 Rsn    sn     c2n    5k
-Cc2p   c2p    0      15p
-Cc2n   c2n    0      15p
-Rzp    c2p    v2p    700k
-Rzn    c2n    v2n    700k
+Cc2    c2p    c2n    15p
+Rzp    c2p    v2p    260k
+Rzn    c2n    v2n    260k
 
 * ---------------------------------------------------------------------------
 * Blocks under test
 * ---------------------------------------------------------------------------
 Xctl   vdd 0 clk pd clkc clkd pdi pdb                  figlin_ctl
 Xcmp   vdd 0 v2p v2n clkc clkd pdi bs                  figlin_cmp
-Xdac   vdd 0 vrefp vrefn bs pdi fp fn                  figlin_dac
+Xdac   vdd 0 vrefp vrefn bs clkd pdi dacp dacn         figlin_dac
+
+* DAC current probes
+Vdacp  dacp   fp     0
+Vdacn  dacn   fn     0
 
 * ---------------------------------------------------------------------------
 * DAC load
@@ -103,12 +107,12 @@ Cw_isrc2 isrc2 0  12f
 set num_threads=1
 set numdgt=10
 set wr_singlescale
-save v(clk) v(clkc) v(xcmp.lq) v(xdac.topp)
+save v(clk) v(clkc) v(xcmp.lq) i(vdacp) i(vdacn)
 
 * The StrongARM resolves 1 mV in under a nanosecond, so trtol and reltol
 * are those of the comparator bench.
 option trtol=1 reltol=1e-5
 tran 1n @tstop@ 0 @tmax@
-wrdata dac_delay.dat v(clk) v(clkc) v(xcmp.lq) v(xdac.topp)
+wrdata dac_delay.dat v(clk) v(clkc) v(xcmp.lq) i(vdacp) i(vdacn)
 .endc
 .end

@@ -27,6 +27,8 @@ Rpdb   pdb_s    pdb 1k
 * DAC bit held at D
 Vd     d_s      0 {d*vdd}
 Rd     d_s      dd  2k
+* DAC in its active phase, whose level the bit sets
+Vckdac ck       0 {vdd}
 
 * ---------------------------------------------------------------------------
 * Differential input behind the electrode models
@@ -43,7 +45,7 @@ Reln   sn       inn 10k
 * ---------------------------------------------------------------------------
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1 isrc1 pdb figlin_int1
-Xdac   vdd 0 vrefp vrefn dd pd fp fn                     figlin_dac
+Xdac   vdd 0 vrefp vrefn dd ck pd fp fn                    figlin_dac
 Vjoin  outp     outn 0
 
 * ---------------------------------------------------------------------------

@@ -25,6 +25,9 @@ Rpdb   pdb_s    pdb 1k
 * DAC bit held low
 Vd     d_s      0 0
 Rd     d_s      d   2k
+* DAC in its idle phase: each folding node sees two halves on opposite
+* references, its mean load over a period, and no differential current
+Vckdac ck       0 0
 
 * ---------------------------------------------------------------------------
 * Input behind the electrode models
@@ -39,7 +42,7 @@ Reln   sn       inn 10k
 * ---------------------------------------------------------------------------
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Xint1  vdd 0 inp inn outp outn fp fn cm1 cm1 isnk1 isrc1 pdb figlin_int1
-Xdac   vdd 0 vrefp vrefn d pd fp fn                      figlin_dac
+Xdac   vdd 0 vrefp vrefn d ck pd fp fn                     figlin_dac
 Xint2  vdd 0 outp outn v2p v2n cm2 cm2 isnk2 isrc2       figlin_int2
 
 * Output join

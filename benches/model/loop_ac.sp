@@ -26,6 +26,8 @@ Rpdb   pdb_s    pdb 1k
 * DAC bit held at D, comparator clocks held low
 Vd     d_s      0 {d*vdd}
 Rd     d_s      dd  2k
+* DAC in its active phase, whose level the bit sets
+Vckdac ck       0 {vdd}
 Vck    ck_s     0 0
 Rckc   ck_s     ckc 1k
 Rckd   ck_s     ckd 1k
@@ -43,7 +45,7 @@ Reln   sn       inn 10k
 * ---------------------------------------------------------------------------
 Xbias  vdd 0 pd pdb isnk1 isrc1 isnk2 isrc2              figlin_bias
 Xint1  vdd 0 inp inn v1p v1n fp fn cm1 cm1 isnk1 isrc1 pdb figlin_int1
-Xdac   vdd 0 vrefp vrefn dd pd fp fn                     figlin_dac
+Xdac   vdd 0 vrefp vrefn dd ck pd fp fn                    figlin_dac
 Xint2  vdd 0 v1p v1n v2p v2n cm2 cm2 isnk2 isrc2         figlin_int2
 Xcmp   vdd 0 v2p v2n ckc ckd pd q                        figlin_cmp
 Cq     q        0 20f

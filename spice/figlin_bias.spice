@@ -59,7 +59,7 @@ XUN3  pg    su    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12  as=0.12 
 * ---------------------------------------------------------------------------
 XON1  ISNK1 ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit of XMN1
 XON2  ISNK2 ng    VSS   VSS sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit of XMN1
-XOP1  ISRC1 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=11 l=4   ad=3.19  as=3.19  pd=22.58  ps=22.58  $ 11/8 of XMP1, 3 uA left in each folding cascode at full scale
+XOP1  ISRC1 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=10.5 l=4 ad=3.05  as=3.05  pd=21.58  ps=21.58  $ 21/16 of XMP1, 3 uA left in each folding cascode at full scale
 XOP2  ISRC2 pg    VDD   VDD sky130_fd_pr__pfet_01v8 w=8  l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ unit of XMP1
 
 * ---------------------------------------------------------------------------

@@ -54,12 +54,12 @@ sine: setup layout
 	signoff sim signoff/figlin.toml sine --corner tt --out build/sine
 	$(PYTHON) benches/sine_post.py build/sine/spec/sine/tt --vdd 1.8 --plot doc/sine_spectrum.png
 
-# The same sine over 8192 clocks, about 100 minutes of one core
-# The spectrum is drawn whether the row is met or not, and the target then
-# fails with the simulation's status.
+# The same sine over 8192 clocks, two to three hours of one core, with the
+# time-outs of signoff/long/sine_long.toml. The spectrum is drawn whether the
+# row is met or not, and the target then fails with the simulation's status.
 sine-long: setup layout
 	status=0; \
-	signoff sim signoff/figlin.toml sine --corner tt --at clocks=8192 --out build/sine-long || status=$$?; \
+	signoff sim signoff/long/sine_long.toml sine --corner tt --at clocks=8192 --out build/sine-long || status=$$?; \
 	$(PYTHON) benches/sine_post.py build/sine-long/spec/sine/tt_clocks_8192.0 --vdd 1.8 --clocks 8192 --plot doc/sine_long_spectrum.png; \
 	exit $$status
 

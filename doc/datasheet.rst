@@ -36,8 +36,14 @@ SystemVerilog and has been taken through the kit's stock OpenROAD flow.
 The StrongARM comparator decides on the rising clock edge, the SR latch
 holds the decision, and a flip-flop clocked by the falling edge passes it to
 BS and to the resistor DAC half a period later. The DAC edge therefore does
-not depend on the decision time. The zero of int2 (tau_z = Rz C2, about 2.7
-clock periods at tt) keeps the loop stable with that delay.
+not depend on the decision time. The DAC returns to zero. It drives twice
+the NRZ current from the falling clock edge to the next rising edge and no
+differential current while the clock is high, and each folding node keeps
+the same common-mode current in both phases. With that pulse the sampled
+loop equals the ideal second-order loop when the zero of int2 sits at
+tau_z = Rz C2 = 1.75 clock periods. Rz is set for about 2 periods at tt,
+which keeps at least 76 dB of SQNR over the kit's resistor and capacitor
+corners in the loop model (*Figlin design notes*, section 8.1).
 
 ::
 
@@ -64,14 +70,15 @@ The blocks are listed below.
      - drawn, extracted
    * - figlin_int2
      - degenerated NMOS pair, PMOS loads, C2 of 15 pF in series with Rz of
-       700 kOhm, common-mode feedback
+       520 kOhm, common-mode feedback
      - schematic
    * - figlin_cmp
      - StrongARM, SR latch forced low by PD, retiming flip-flop, buffer
      - schematic
    * - figlin_dac
-     - two res_high_po resistors switched between VREFP and VREFN, parked at
-       VREFN in power-down
+     - return-to-zero DAC of four 356 kOhm res_high_po halves, each with its
+       own switches, and a phase delay that lets the bit settle first;
+       every half parked at VREFN in power-down
      - schematic
    * - figlin_bias
      - beta multiplier with start-up and PD gating, mirrors, boosted lines
@@ -198,6 +205,11 @@ references through 1 kOhm into 10 pF, and CLK and PD through 1 kOhm with
 
 5. Electrical characteristics
 -----------------------------
+
+The figures of this section and of section 6 describe the design of commit
+d0642c4, before the return-to-zero DAC, the raised folding sinks, the new
+start-up timer and the stronger int2 common-mode loop. The present design's
+figures so far are in *Figlin design notes*, section 8.
 
 The figures below come from the clean-clone CI run of commit d0642c4
 (``HOME= CI=true bash .ci/run``, whole ``signoff run`` on each configuration),
@@ -499,7 +511,8 @@ uncrossed folding nodes fail the first integrator's LVS.
 The model (``model/figlin_model.sv``) integrates the loop's equations on
 real numbers in 50 fixed sub-steps of each clock period. It runs in Icarus
 Verilog (``iverilog -g2012``). Voltages and currents are differential, and
-the DAC current is that of the bit held by the flip-flop.
+the DAC drives the active level of the bit held by the flip-flop during the
+low half of the clock.
 
 ::
 
@@ -507,7 +520,8 @@ the DAC current is that of the bit held by the flip-flop.
    int2:  C2 (1 + Rz G2) dvc2/dt = w Gm2 v1 - G2 vc2
           v2 = (vc2 + Rz w Gm2 v1) / (1 + Rz G2)
    cmp:   bit = v2 > Vcmp at each rising clock edge
-   DAC:   Idac = Idac1 or Idac0, from the bit, t_dac after that edge (BS changes with it)
+   DAC:   Idac = Idac1 or Idac0, from the bit, from t_on after the falling edge
+          to t_off after the next rising edge, and 0 otherwise (BS changes at t_on)
    wake:  w = 1 - exp(-3 t / t_wake) from PD release, w = 0 and the loop empty in power-down
 
 The input noise vn is white plus flicker/f^alpha, drawn once a clock period

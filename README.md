@@ -47,7 +47,12 @@ corners.
 
 ## 2. Results
 
-The table below gives each row of the specification at its worst corner, from
+The design now has a return-to-zero DAC, int2's zero set for it, raised
+int1 folding sinks, a new bias start-up timer and a stronger int2
+common-mode loop. Its figures so far come from single-bench runs and from a
+clean-clone CI run that did not pass, and are given in *Figlin design
+notes*, section 8. The table below describes the design before those
+changes. It gives each row of the specification at its worst corner, from
 the clean-clone CI run of commit d0642c4 (`make test`, whole `signoff run` on
 each configuration). The datasheet (`doc/datasheet.rst`, section 5) gives
 every row at every corner, with the project's own rows, and the model's

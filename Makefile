@@ -93,14 +93,17 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q
 
-# The configurations run side by side, because the modulator's single sine
-# transient leaves most cores idle for its last twenty minutes.
+# The configurations run side by side. The modulator's runs keep the normal
+# priority, and the drawn block's configuration runs at nice 5, so that its
+# hd3 samples fill the cores that the modulator's long records leave free
+# rather than take a share of the cores of the sine and model records.
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    echo "signoff run $$config, log in build/signoff-$$name.log"; \
-	    ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	    priority=$$([ $$name = figlin ] && echo 0 || echo 5); \
+	    echo "signoff run $$config at nice $$priority, log in build/signoff-$$name.log"; \
+	    ( nice -n $$priority signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -3,15 +3,20 @@
 * ---------------------------------------------------------------------------
 * hd3.sp : third harmonic of the first transconductor
 * ---------------------------------------------------------------------------
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8
+* KLU gives the same record as the default solver to the printed digit,
+* in less time.
+.options reltol=1e-4 abstol=1e-14 vntol=1e-8 klu
 
 .param vcm     = 0.1
 .param vplain  = -0.1
 .param amp     = 0.05
 .param fin     = 1k
 .param tdac    = 7.8125u
-.param settle  = 0.5m
-.param periods = 2
+* The record is one tone period after 0.2 ms. In a 3 ms record at tt and
+* ss_cold, HD3 read the same within 0.03 dB from 0.05 ms on, over one
+* period or two (design notes, CI time).
+.param settle  = 0.2m
+.param periods = 1
 .param wplain  = 10
 .param iplain  = 9u
 

@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -51,16 +52,69 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Running tools
 # ---------------------------------------------------------------------------
-def run(command, folder, log_name):
-    """Run a command in `folder`, keeping its output in `log_name`."""
+def run(command, folder, log_name, gate=None):
+    """Run a command in `folder`, keeping its output in `log_name`; with a
+    gate, start it only when the gate lets it."""
     log_path = os.path.join(folder, log_name)
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        options = dict(cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if gate is None:
+            returncode = subprocess.run(command, **options).returncode
+        else:
+            process = gate.start(command, **options)
+            try:
+                returncode = process.wait()
+            finally:
+                gate.finish()
     with open(log_path) as log:
         text = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(command)} exited {result.returncode}; see {log_path}:\n{text[-2000:]}")
+    if returncode != 0:
+        raise BenchError(f"{' '.join(command)} exited {returncode}; see {log_path}:\n{text[-2000:]}")
     return text
+
+
+# ---------------------------------------------------------------------------
+# Cores
+# ---------------------------------------------------------------------------
+def ngspice_runs():
+    """The ngspice processes now running on this machine."""
+    count = 0
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(os.path.join("/proc", entry, "comm")) as handle:
+                count += handle.read().strip() == "ngspice"
+        except OSError:
+            continue
+    return count
+
+
+class CoreGate:
+    """Starts the bench's transistor records one by one: the first at once,
+    each further one only while fewer ngspice runs than cores are going on
+    the machine. Each run takes one thread, so the records fill free cores
+    and never crowd the other benches' runs off theirs."""
+
+    def __init__(self, cores=None, poll_s=5.0, count=ngspice_runs):
+        self.cores = (os.cpu_count() or 1) if cores is None else cores
+        self.poll_s = poll_s
+        self.count = count
+        self.running = 0
+        self.condition = threading.Condition()
+
+    def start(self, command, **options):
+        with self.condition:
+            while self.running and self.count() >= self.cores:
+                self.condition.wait(self.poll_s)
+            process = subprocess.Popen(command, **options)
+            self.running += 1
+            return process
+
+    def finish(self):
+        with self.condition:
+            self.running -= 1
+            self.condition.notify_all()
 
 
 def printed_figure(text, name, source):
@@ -103,7 +157,7 @@ def wake_settle(folder, header, netlist, root):
 TRANSISTOR_DECK = """\
 .include {root}/spice/figlin.spice
 .include {root}/benches/fixture.spice
-.option chgtol=1e-16 trtol=3
+.option chgtol=1e-16 trtol=3 klu
 
 .param tclk = 3.90625u
 .param trel = 10u
@@ -135,14 +189,14 @@ def dc_name(share):
     return f"dc_{'m' if share < 0 else 'p'}{abs(share) * 100:03.0f}"
 
 
-def transistor_record(folder, header, netlist, root, share, vdd):
+def transistor_record(folder, header, netlist, root, share, vdd, gate=None):
     """Bits of the 256 clocks from 100 us after release, their edges, and the comparator input."""
     name = dc_name(share)
     deck = deck_head(f"Figlin whole modulator at {share:+.2f} of full scale", header, netlist)
     deck += TRANSISTOR_DECK.format(root=root, volts=share * FULL_SCALE_V, record=f"{name}.dat")
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
-    run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
+    run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", gate)
     time_s, clock, power_down, bitstream, comparator = read_columns(os.path.join(folder, f"{name}.dat"), 5)
     bits, edges, _ = bits_after_release(time_s, clock, power_down, bitstream, vdd, WINDOW_START_S, WINDOW_BITS)
     return bits, edges, time_s, comparator
@@ -202,11 +256,13 @@ def model_sine(folder, params):
 def bench(folder, header, netlist, root, vdd):
     started = time.time()
 
-    # The five transistor records run side by side, one thread each, while
-    # the block runs and the model take a sixth, so that the bench lasts
-    # about one record.
+    # The five transistor records run beside the block runs and the model,
+    # one thread each, as many at once as the machine has free cores: on an
+    # idle machine the bench lasts about one record, and in CI the records
+    # wait for cores rather than slow the other benches.
+    gate = CoreGate()
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(DC_SHARES)) as pool:
-        records = [pool.submit(transistor_record, folder, header, netlist, root, share, vdd) for share in DC_SHARES]
+        records = [pool.submit(transistor_record, folder, header, netlist, root, share, vdd, gate) for share in DC_SHARES]
 
         parameters = dict(model_blocks.block_parameters(os.path.join(folder, "blocks"), header, netlist))
         parameters["wake_settle_s"] = wake_settle(folder, header, netlist, root)

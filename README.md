@@ -47,13 +47,8 @@ corners.
 
 ## 2. Results
 
-The design now has a return-to-zero DAC, int2's zero set for it, raised
-int1 folding sinks, a new bias start-up timer and a stronger int2
-common-mode loop. Its figures so far come from single-bench runs and from a
-clean-clone CI run that did not pass, and are given in *Figlin design
-notes*, section 8. The table below describes the design before those
-changes. It gives each row of the specification at its worst corner, from
-the clean-clone CI run of commit d0642c4 (`make test`, whole `signoff run` on
+The table gives each row of the specification at its worst corner, from the
+clean-clone CI run of commit 2e0b814 (`make test`, whole `signoff run` on
 each configuration). The datasheet (`doc/datasheet.rst`, section 5) gives
 every row at every corner, with the project's own rows, and the model's
 parameters and densities beside the transistors'. "Extracted int1" means that
@@ -63,27 +58,30 @@ noise analysis and its devices are silent in transient.
 
 | Figure (row) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 69.53 dB | ss_cold | model |
-| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.78% | ss_cold, ss_cold_lowrc | model and extracted int1 |
-| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 78.4 dB | tt | extracted int1 |
-| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -78.9 dBc | ss_cold, sample 8 | extracted int1 |
-| HD3 stretch (`hd3_stretch`) | ≤ -75 dBc | -78.9 dBc | ss_cold, sample 8 | extracted int1 |
-| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 29.3 dB | tt | extracted int1 |
-| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ss_cold, ff_hot | extracted int1 |
-| Density error at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.56% | ss_cold | extracted int1 |
-| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 19.2 µs | ss_cold | extracted int1 |
-| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.57 µVrms | ff_hot | extracted int1, .noise estimate |
-| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.57 µVrms, missed | ff_hot | extracted int1, .noise estimate |
-| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 39.0 µA | tt | extracted int1 |
-| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 20.8 nA | ff_hot | extracted int1 |
-| Common-mode phase margins (`cmfb1_phase_margin`, `cmfb2_phase_margin`) | ≥ 45° | 73.6°, 86.5° | ss_cold, ff_hot | extracted int1 |
+| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 71.88 dB | ff_hot | model |
+| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.39% | every corner | model and extracted int1 |
+| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 78.73 dB | tt | extracted int1 |
+| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -78.25 dBc | ss_cold, sample 5 | extracted int1 |
+| HD3 stretch (`hd3_stretch`, `hd3_extracted_stretch`) | ≤ -75 dBc | -78.25 dBc | ss_cold, sample 5 | extracted int1 |
+| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 28.69 dB | tt | extracted int1 |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 0.78% | every corner | extracted int1 |
+| Density error at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.95% | ss_cold | extracted int1 |
+| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 13.05 µs | ss_cold | extracted int1 |
+| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.79 µVrms | ff_hot | extracted int1, .noise estimate |
+| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.79 µVrms, missed | ff_hot | extracted int1, .noise estimate |
+| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 47.59 µA | tt | extracted int1 |
+| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 40.6 nA | ff_hot | extracted int1 |
+| Common-mode phase margins (`cmfb1_phase_margin`, `cmfb2_phase_margin`) | ≥ 45° | 79.0°, 76.3° | ss_cold, ff_hot | extracted int1, servo |
 | Decimator logic bench and reset test (`decimator_bench`, `decimator_reset`) | 0, 0 | 0, 0 | | RTL in Icarus |
 | Decimator setup and hold slack (`decimator_setup_slack`, `decimator_hold_slack`) | ≥ 0 ns | 973.05 ns, 0.269 ns | slow, fast | routed netlist |
 | Decimator routing violations (`decimator_route`) | 0 | 0 | | routed netlist |
 
 Every row is met, and the noise stretch goal is missed. Both configurations
-ended in SIGNOFF PASS, in 4128 s of CI on 8 cores. The project's open items,
-with their reasons, stand in `signoff/pending`.
+ended in SIGNOFF PASS, in 5326 s of CI on 8 cores (a `make sine-long` record
+ran beside it on one core), and the planted faults were each caught. CI
+misses its 30-minute target; *Figlin design notes*, section 8.11, says
+where the CPU goes. The project's open items, with their reasons, stand in
+`signoff/pending`.
 
 Two benches hold the loop's differential operating point with a bench-only
 linear servo in place of the comparator and DAC: the stability bench
@@ -96,16 +94,14 @@ near the converting loop's mean. The servo carries no common-mode current,
 so neither common-mode loop sees it.
 
 The whole-modulator benches (sine, wakeup, current and the model bench's
-records) run at a truncation tolerance of trtol=3 with chgtol=1e-16. At
+records) run at a truncation tolerance of trtol=3 with chgtol=1e-16, and
+solve with KLU, which is about 14% faster on them. At
 ngspice's defaults the transient stepped over decisions and put a false white
 floor in band (*Figlin design notes*, section 4.6). They count the bits that
 go against the sign of the comparator's input where it exceeds 5 mV, and the
 count is 0 in every run listed here. A spectrum of the transistor sine record
 is shown below (`doc/sine_spectrum.png`, drawn by `benches/sine_post.py
---plot` from a `signoff sim signoff/figlin.toml sine --corner tt` run of the
-circuits of commit 1ef6960, schematics only, which gave 74.033 dB). It was
-not drawn again for the drawn first integrator and the power-down hold, with
-which the CI run above gives 78.4 dB.
+--plot` from the sine record of the CI run above, 78.73 dB).
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)
 
@@ -156,7 +152,7 @@ which `make model-params` generates from the model bench's block runs at tt
 own block simulations first.
 
 The whole transistor modulator converts the same sine over 2048 clocks with
-`make sine` (about 25 minutes of one core). It prints the SNDR and the count
+`make sine` (about 45 minutes of one core). It prints the SNDR and the count
 of wrong decisions, and writes the spectrum to `doc/sine_spectrum.png`.
 
     make sine

@@ -166,16 +166,17 @@ runs the decimator's logic bench and reset test in Icarus, `make
 decimator-flow` takes it through the stock OpenROAD flow, and `make plots`
 draws the datasheet's plots from a model bench run at every corner and an
 hd3 sweep at tt. The same sine over 8192 clocks (the tone on bin 8) takes
-about 100 minutes of one core, and writes its spectrum to
-`doc/sine_long_spectrum.png`.
+about 3.5 hours of one core with the return-to-zero DAC, and writes its
+spectrum to `doc/sine_long_spectrum.png`.
 
     make sine-long
 
-Its last run, at commit 9af2b4b, gave 53.6 dB with no wrong decision,
-which traced to a fault in the SNDR measurement (*Figlin design notes*,
-section 4.7). The same record, measured again by `benches/sine_post.py` of
-this commit, gives 73.4 dB, so the 8192-clock record meets the 68 dB of
-`conversion_sine` at tt. Its spectrum is shown below.
+Its last finished run, at commit 9af2b4b with the NRZ DAC, gave 53.6 dB
+with no wrong decision, which traced to a fault in the SNDR measurement
+(*Figlin design notes*, section 4.7). The same record, measured again by
+`benches/sine_post.py`, gives 73.4 dB, and its spectrum is shown below. The
+run on the return-to-zero DAC (commit 2e0b814) was stopped unfinished;
+`signoff/pending` lists it as `sine_long_rz`.
 
 ![Bitstream spectrum over 8192 clocks at tt](doc/sine_long_spectrum.png)
 

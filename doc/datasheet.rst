@@ -376,7 +376,9 @@ The specification's rows are given first.
      - extracted int1, servo
 
 Every row above is met. The two stretch rows are printed and gate nothing,
-and the noise stretch goal is missed at every corner. The hd3 rows run at
+and the noise stretch goal is missed at every corner. The same sine over
+8192 clocks (``make sine-long`` at commit 2e0b814, outside CI) gives
+80.29 dB at tt with no wrong decision. The hd3 rows run at
 tt, ss_cold and ff_hot with 10 samples each. The drawn first integrator's own
 configuration gives the same hd3 figure on its extraction (``hd3_extracted``,
 -78.25 dBc at ss_cold, sample 5), with its DRC and LVS clean and its planted

@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 SHELL   := /bin/bash
 PYTHON  ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The modulator's configuration goes first, so that its sine record, the
+# longest single run, starts at once on a core of its own.
+CONFIGS := signoff/figlin.toml signoff/figlin_int1.toml
+CORES   ?= $(shell nproc)
 CORNER  ?= tt
 
 # klayout.db comes with the tool set's Python where PYTHON_EXE is set, and
@@ -77,8 +79,9 @@ decimator-flow:
 # ---------------------------------------------------------------------------
 plots: setup layout
 	signoff sim signoff/figlin.toml model --out build/plots/model
+	signoff sim signoff/figlin.toml wakeup --corner tt --out build/plots/wakeup
 	signoff sim signoff/figlin.toml hd3 --corner tt --samples 0 --at amp=0.0125,0.025,0.05,0.075,0.1 -j 3 --out build/plots/hd3
-	$(PYTHON) benches/plots.py --model-runs build/plots/model/spec/model --hd3-runs build/plots/hd3/spec/hd3 --out doc
+	$(PYTHON) benches/plots.py --model-runs build/plots/model/spec/model --wakeup-runs build/plots/wakeup/spec/wakeup --hd3-runs build/plots/hd3/spec/hd3 --out doc
 	$(LAYOUT_PYTHON) layout/figlin_int1.py build/gds/figlin_int1.gds --png doc/figlin_int1_layout.png
 
 # One bench at one corner while designing: make bench BENCH=hd3 CORNER=tt
@@ -88,30 +91,33 @@ bench: setup layout
 # ---------------------------------------------------------------------------
 # Tests: measurement scripts, then the whole sign-off of each configuration
 # ---------------------------------------------------------------------------
-test: setup pytest signoff pending
+# pytest runs beside the sign-off. It starts no simulator, so the sign-off
+# keeps one core for each of its runs.
+test: setup layout
+	@mkdir -p build
+	@( $(PYTHON) -m pytest -q > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; wait; \
+	echo "pytest"; cat build/pytest.log; \
+	[ "$$(cat build/pytest.status)" = 0 ] || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-# The configurations run side by side. The modulator's runs keep the normal
-# priority, and the drawn block's configuration runs at nice 5, so that its
-# hd3 samples fill the cores that the modulator's long records leave free
-# rather than take a share of the cores of the sine and model records.
+# The configurations run one after the other, each on as many threads as
+# the machine has cores. Every run of a bench holds one ngspice process at
+# a time, the wakeup and model benches' own simulations included, so no
+# more simulations than cores run at once, and nothing but this sign-off's
+# own runs is counted.
 signoff: layout
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    priority=$$([ $$name = figlin ] && echo 0 || echo 5); \
-	    echo "signoff run $$config at nice $$priority, log in build/signoff-$$name.log"; \
-	    ( nice -n $$priority signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
-	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    echo "signoff run $$config"; \
-	    cat build/signoff-$$name.log; \
+	    echo "signoff run -j $(CORES) $$config, log in build/signoff-$$name.log"; \
+	    signoff run -j $(CORES) $$config 2>&1 | tee build/signoff-$$name.log; \
+	    [ "$${PIPESTATUS[0]}" = 0 ] || status=1; \
 	    last=$$(tail -n 1 build/signoff-$$name.log); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
-	    [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
@@ -127,7 +133,7 @@ clean:
 CROSSINGS := ff_1v7_lowrc,ff_1v7_highrc,ff_hot_highrc
 
 crossings: setup layout
-	signoff sim signoff/crossings/crossings.toml noise stability startup comparator current hd3 hd3_floor \
+	signoff sim signoff/crossings/crossings.toml noise stability startup comparator current hd3 hd3_floor cascode \
 	    --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/nominal
 	signoff sim signoff/crossings/crossings.toml offset comparator_offset stability \
 	    --corner $(CROSSINGS) -j 2 --out build/crossings/mismatch

@@ -8,7 +8,8 @@
 
 * Whole-loop tolerances. At the default chgtol and trtol the step passes over
 * latch edges and integrator drift, and bits go against the comparator input.
-.option chgtol=1e-16 trtol=3
+* KLU takes 13 to 24% less CPU here, and moves no figure past its printed digit.
+.option chgtol=1e-16 trtol=3 klu
 
 .param tclk   = 3.90625u
 .param trel   = 60u

@@ -2,12 +2,10 @@
 # model_bench.py : real-number model against the transistor modulator
 # ---------------------------------------------------------------------------
 import argparse
-import concurrent.futures
 import os
 import resource
 import subprocess
 import sys
-import threading
 import time
 
 import numpy as np
@@ -15,8 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_blocks
-from measure.record import RecordError, read_columns
-from measure.settle import bits_after_release, wrong_decisions
+from measure.record import RecordError
 from measure.spectrum import bits_to_levels, sndr_db
 
 CLOCK_HZ = 256e3
@@ -29,8 +26,7 @@ SINE_HZ = 250.0
 SINE_CLOCKS = 65536
 SINE_START_S = 150e-6
 
-# Agreement row: 256 bits from 100 us after release at five DC inputs
-DC_SHARES = (-0.75, -0.5, 0.0, 0.5, 0.75)
+# DC windows of the wake-up bench: 256 bits from 100 us after release
 WINDOW_START_S = 100e-6
 WINDOW_BITS = 256
 
@@ -52,69 +48,16 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Running tools
 # ---------------------------------------------------------------------------
-def run(command, folder, log_name, gate=None):
-    """Run a command in `folder`, keeping its output in `log_name`; with a
-    gate, start it only when the gate lets it."""
+def run(command, folder, log_name):
+    """Run a command in `folder`, keeping its output in `log_name`."""
     log_path = os.path.join(folder, log_name)
     with open(log_path, "w") as log:
-        options = dict(cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        if gate is None:
-            returncode = subprocess.run(command, **options).returncode
-        else:
-            process = gate.start(command, **options)
-            try:
-                returncode = process.wait()
-            finally:
-                gate.finish()
+        returncode = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     with open(log_path) as log:
         text = log.read()
     if returncode != 0:
         raise BenchError(f"{' '.join(command)} exited {returncode}; see {log_path}:\n{text[-2000:]}")
     return text
-
-
-# ---------------------------------------------------------------------------
-# Cores
-# ---------------------------------------------------------------------------
-def ngspice_runs():
-    """The ngspice processes now running on this machine."""
-    count = 0
-    for entry in os.listdir("/proc"):
-        if not entry.isdigit():
-            continue
-        try:
-            with open(os.path.join("/proc", entry, "comm")) as handle:
-                count += handle.read().strip() == "ngspice"
-        except OSError:
-            continue
-    return count
-
-
-class CoreGate:
-    """Starts the bench's transistor records one by one: the first at once,
-    each further one only while fewer ngspice runs than cores are going on
-    the machine. Each run takes one thread, so the records fill free cores
-    and never crowd the other benches' runs off theirs."""
-
-    def __init__(self, cores=None, poll_s=5.0, count=ngspice_runs):
-        self.cores = (os.cpu_count() or 1) if cores is None else cores
-        self.poll_s = poll_s
-        self.count = count
-        self.running = 0
-        self.condition = threading.Condition()
-
-    def start(self, command, **options):
-        with self.condition:
-            while self.running and self.count() >= self.cores:
-                self.condition.wait(self.poll_s)
-            process = subprocess.Popen(command, **options)
-            self.running += 1
-            return process
-
-    def finish(self):
-        with self.condition:
-            self.running -= 1
-            self.condition.notify_all()
 
 
 def printed_figure(text, name, source):
@@ -150,59 +93,6 @@ def wake_settle(folder, header, netlist, root):
 
 
 # ---------------------------------------------------------------------------
-# Whole transistor modulator at a DC input
-# ---------------------------------------------------------------------------
-# The decks follow the wake-up bench: PD falls at 10 us, a quarter period
-# before a rising clock edge, and the whole-loop tolerances hold.
-TRANSISTOR_DECK = """\
-.include {root}/spice/figlin.spice
-.include {root}/benches/fixture.spice
-.option chgtol=1e-16 trtol=3 klu
-
-.param tclk = 3.90625u
-.param trel = 10u
-.param vcm  = 0.1
-.param vdc  = {volts}
-
-Vdd   vdd   0 {{vdd}}
-Vrefp vrefp 0 1.2
-Vrefn vrefn 0 0.2
-Vsp   sp    0 {{vcm + vdc/2}}
-Vsn   sn    0 {{vcm - vdc/2}}
-Vclk  clk   0 PULSE(0 {{vdd}} {{trel + tclk/4}} 5n 5n {{tclk/2 - 5n}} {{tclk}})
-Vpd   pd    0 PWL(0 {{vdd}} {{trel}} {{vdd}} {{trel + 5n}} 0)
-
-Xfix vdd 0 sp sn vrefp vrefn clk pd bs figlin_fixture
-
-.control
-set num_threads=1
-set wr_singlescale
-save v(clk) v(pd) v(bs) v(xfix.xdut.v2p) v(xfix.xdut.v2n)
-tran 20n 1.12m 0 50n
-wrdata {record} v(clk) v(pd) v(bs) v(xfix.xdut.v2p)-v(xfix.xdut.v2n)
-.endc
-.end
-"""
-
-
-def dc_name(share):
-    return f"dc_{'m' if share < 0 else 'p'}{abs(share) * 100:03.0f}"
-
-
-def transistor_record(folder, header, netlist, root, share, vdd, gate=None):
-    """Bits of the 256 clocks from 100 us after release, their edges, and the comparator input."""
-    name = dc_name(share)
-    deck = deck_head(f"Figlin whole modulator at {share:+.2f} of full scale", header, netlist)
-    deck += TRANSISTOR_DECK.format(root=root, volts=share * FULL_SCALE_V, record=f"{name}.dat")
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(deck)
-    run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", gate)
-    time_s, clock, power_down, bitstream, comparator = read_columns(os.path.join(folder, f"{name}.dat"), 5)
-    bits, edges, _ = bits_after_release(time_s, clock, power_down, bitstream, vdd, WINDOW_START_S, WINDOW_BITS)
-    return bits, edges, time_s, comparator
-
-
-# ---------------------------------------------------------------------------
 # Real-number model
 # ---------------------------------------------------------------------------
 def write_parameters(path, parameters, note):
@@ -232,9 +122,10 @@ def model_bits(folder, params, mode, level, edges, name, frequency=0.0, seed=1):
     return table[:, 0] - release, table[:, 1]
 
 
-def model_window(folder, params, share):
+def model_window(folder, params, share, name=None):
+    """Density of the model's 256 bits from 100 us after release at `share` of full scale."""
     edges = int(np.ceil((WINDOW_START_S + 0.5 / CLOCK_HZ) * CLOCK_HZ)) + WINDOW_BITS + 1
-    since, bits = model_bits(folder, params, "dc", share * FULL_SCALE_V, edges, f"model_{dc_name(share)}")
+    since, bits = model_bits(folder, params, "dc", share * FULL_SCALE_V, edges, f"model_{name or f'dc_{share:+.3f}'}")
     first = int(np.flatnonzero(since >= WINDOW_START_S)[0])
     return float(bits[first : first + WINDOW_BITS].mean())
 
@@ -253,43 +144,19 @@ def model_sine(folder, params):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-def bench(folder, header, netlist, root, vdd):
+def bench(folder, header, netlist, root):
     started = time.time()
+    parameters = dict(model_blocks.block_parameters(os.path.join(folder, "blocks"), header, netlist))
+    parameters["wake_settle_s"] = wake_settle(folder, header, netlist, root)
+    for key, value in parameters.items():
+        print(f"{key} = {value:.6g}")
 
-    # The five transistor records run beside the block runs and the model,
-    # one thread each, as many at once as the machine has free cores: on an
-    # idle machine the bench lasts about one record, and in CI the records
-    # wait for cores rather than slow the other benches.
-    gate = CoreGate()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DC_SHARES)) as pool:
-        records = [pool.submit(transistor_record, folder, header, netlist, root, share, vdd, gate) for share in DC_SHARES]
-
-        parameters = dict(model_blocks.block_parameters(os.path.join(folder, "blocks"), header, netlist))
-        parameters["wake_settle_s"] = wake_settle(folder, header, netlist, root)
-        for key, value in parameters.items():
-            print(f"{key} = {value:.6g}")
-
-        params = os.path.join(folder, "model.params")
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        write_parameters(params, parameters, f"block parameters at corner {corner}, written by benches/model_bench.py")
-        compile_model(folder, root)
-        sndr, _ = model_sine(folder, params)
-        print(f"sndr_db = {sndr:.3f}")
-        models = [model_window(folder, params, share) for share in DC_SHARES]
-
-        windows = [record.result() for record in records]
-
-    differences, wrong = [], 0
-    for share, model, (bits, edges, time_s, comparator) in zip(DC_SHARES, models, windows):
-        transistors = float(bits.mean())
-        wrong += wrong_decisions(time_s, comparator, edges, bits, offset=parameters["cmp_offset_v"])
-        differences.append(100.0 * abs(model - transistors))
-        label = dc_name(share)
-        print(f"density_model_{label} = {model:.5f}")
-        print(f"density_transistors_{label} = {transistors:.5f}")
-        print(f"agreement_{label}_pct = {differences[-1]:.4f}")
-    print(f"agreement_pct = {max(differences):.4f}")
-    print(f"wrong_decisions = {wrong}")
+    params = os.path.join(folder, "model.params")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    write_parameters(params, parameters, f"block parameters at corner {corner}, written by benches/model_bench.py")
+    compile_model(folder, root)
+    sndr, _ = model_sine(folder, params)
+    print(f"sndr_db = {sndr:.3f}")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
@@ -316,7 +183,7 @@ def main():
             plot(levels, arguments.plot, f"Model bitstream, -12 dBFS at 250 Hz, {levels.size} clocks, {arguments.title}: SNDR {sndr:.1f} dB")
         return
 
-    bench(arguments.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, float(os.environ["SIGNOFF_VDD"]))
+    bench(arguments.folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_bench
+import wakeup_bench
 from measure.record import RecordError, read_columns
 from measure.settle import bits_after_release
 
@@ -106,9 +107,10 @@ def sliding_means(since, bits):
 
 def wake_windows(folder, vdd, path):
     fig, axes = figure(height=3.8)
-    for index, share in enumerate(model_bench.DC_SHARES):
-        name = model_bench.dc_name(share)
-        time_s, clock, power_down, bitstream, _ = read_columns(os.path.join(folder, f"{name}.dat"), 5)
+    for index, share in enumerate(wakeup_bench.DC_SHARES):
+        name = wakeup_bench.label(share)
+        columns = read_columns(os.path.join(folder, f"wakeup_{name}.dat"), wakeup_bench.RECORD_COLUMNS)
+        time_s, clock, power_down, bitstream = columns[:4]
         bits, edges, release = bits_after_release(time_s, clock, power_down, bitstream, vdd, 0.0, 280)
         colour = f"C{index}"
         start, means = sliding_means(edges - release, bits)
@@ -131,12 +133,13 @@ def wake_windows(folder, vdd, path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-runs", required=True, help="the model bench's run folders, one a corner")
+    parser.add_argument("--wakeup-runs", required=True, help="the wakeup bench's run folders, one a corner")
     parser.add_argument("--hd3-runs", required=True, help="hd3 run folders at several amplitudes")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     model_spectrum(arguments.model_runs, os.path.join(arguments.out, "model_spectrum.png"))
     hd3_level(arguments.hd3_runs, os.path.join(arguments.out, "hd3_level.png"))
-    wake_windows(os.path.join(arguments.model_runs, "tt"), 1.8, os.path.join(arguments.out, "wake_windows.png"))
+    wake_windows(os.path.join(arguments.wakeup_runs, "tt"), 1.8, os.path.join(arguments.out, "wake_windows.png"))
 
 
 if __name__ == "__main__":

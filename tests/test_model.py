@@ -4,7 +4,6 @@
 import os
 import subprocess
 import sys
-import threading
 
 import numpy as np
 import pytest
@@ -136,45 +135,3 @@ def test_printed_figure_is_read():
 def test_printed_figure_refuses_garbled_or_missing(text):
     with pytest.raises(model_bench.BenchError):
         model_bench.printed_figure(text, "settle_us", "log")
-
-
-# ---------------------------------------------------------------------------
-# Core gate of the transistor records
-# ---------------------------------------------------------------------------
-def test_gate_starts_the_first_record_on_a_full_machine(tmp_path):
-    gate = model_bench.CoreGate(cores=1, poll_s=0.01, count=lambda: 8)
-    text = model_bench.run(["sh", "-c", "echo first"], str(tmp_path), "first.log", gate)
-    assert text.strip() == "first"
-    assert gate.running == 0
-
-
-def test_gate_holds_a_second_record_until_a_core_is_free(tmp_path):
-    busy = [8]
-    gate = model_bench.CoreGate(cores=8, poll_s=0.01, count=lambda: busy[0])
-    first = gate.start(["sleep", "0.3"], cwd=str(tmp_path))
-    started = []
-
-    def second():
-        process = gate.start(["true"], cwd=str(tmp_path))
-        started.append(first.poll())
-        process.wait()
-        gate.finish()
-
-    waiter = threading.Thread(target=second)
-    waiter.start()
-    first.wait()
-    gate.finish()
-    waiter.join(timeout=5)
-    assert started == [0], "the second record started while the first ran on a full machine"
-
-
-def test_gate_starts_records_side_by_side_on_free_cores(tmp_path):
-    gate = model_bench.CoreGate(cores=8, poll_s=0.01, count=lambda: 2)
-    first = gate.start(["sleep", "0.3"], cwd=str(tmp_path))
-    second = gate.start(["true"], cwd=str(tmp_path))
-    assert first.poll() is None, "the second record waited although cores were free"
-    second.wait()
-    first.wait()
-    gate.finish()
-    gate.finish()
-    assert gate.running == 0

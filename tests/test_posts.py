@@ -10,7 +10,12 @@ import numpy as np
 import pytest
 from test_spectrum import second_order_modulator
 
+from measure.record import RecordError
 from measure.spectrum import bits_to_levels, sndr_db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import wakeup_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -22,7 +27,7 @@ def run_post(script, folder, *arguments):
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
 
 
-@pytest.mark.parametrize("script", ["wakeup_post.py", "sine_post.py", "hd3_post.py"])
+@pytest.mark.parametrize("script", ["sine_post.py", "hd3_post.py"])
 @pytest.mark.parametrize("case", ["garbled", "missing"])
 def test_post_fails_with_a_clear_error(script, case):
     result = run_post(script, CASES / case)
@@ -112,16 +117,46 @@ def write_wakeup_record(path, share, peaks, period=1 / 256e3, release=10e-6, vdd
         ({"p": 1.45, "n": 1.3}, {"p": 1.3, "n": 1.25}, 1.45),
     ],
 )
-def test_wakeup_post_takes_the_highest_int1_output_after_release(tmp_path, pos_peaks, neg_peaks, peak):
-    write_wakeup_record(tmp_path / "wakeup_pos.dat", 0.5, pos_peaks)
-    write_wakeup_record(tmp_path / "wakeup_neg.dat", -0.5, neg_peaks)
-    result = run_post("wakeup_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+def test_wakeup_takes_the_highest_int1_output_after_release(tmp_path, pos_peaks, neg_peaks, peak):
+    records = {}
+    for share, peaks in ((0.5, pos_peaks), (-0.5, neg_peaks)):
+        write_wakeup_record(tmp_path / f"{share}.dat", share, peaks)
+        records[share] = wakeup_bench.record_figures(tmp_path / f"{share}.dat", share, 1.8)
+    values = wakeup_bench.wake_figures(records, 1.8)
     assert values["int1_peak_v"] == pytest.approx(peak, abs=1e-4)
     assert values["int1_peak_margin_v"] == pytest.approx(1.8 - peak, abs=1e-4)
     assert values["density_error_pct"] == pytest.approx(0.0, abs=1e-4)
-    assert values["wrong_decisions"] == 0
+    assert values["settle_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert values["wake_wrong_decisions"] == 0
+
+
+def test_wakeup_counts_wrong_decisions_of_every_record(tmp_path):
+    records = {}
+    for share in wakeup_bench.DC_SHARES:
+        write_wakeup_record(tmp_path / f"{share}.dat", share, {"p": 1.3, "n": 1.3})
+        records[share] = wakeup_bench.record_figures(tmp_path / f"{share}.dat", share, 1.8)
+    # a comparator offset of 30 mV turns every -20 mV input into a clear
+    # positive one, against which each 0 bit is decided
+    write_wakeup_record(tmp_path / "offset.dat", 0.75, {"p": 1.3, "n": 1.3})
+    records[0.75] = wakeup_bench.record_figures(tmp_path / "offset.dat", 0.75, 1.8, comparator_offset=-0.03)
+    values = wakeup_bench.wake_figures(records, 1.8)
+    assert values["wake_wrong_decisions"] == 0
+    assert values["wrong_decisions"] == np.count_nonzero(records[0.75]["bits"] == 0)
+    assert values["wrong_decisions"] > 0
+
+
+@pytest.mark.parametrize("model, transistors", [(0.75, 0.7), (0.7, 0.75)])
+def test_wakeup_agreement_is_the_density_difference_in_percent(model, transistors):
+    record = {"bits": np.resize([1.0] * int(transistors * 20) + [0.0] * (20 - int(transistors * 20)), 20)}
+    rows = wakeup_bench.agreement({0.5: record}, {0.5: model})
+    assert rows[0.5][1] == pytest.approx(transistors)
+    assert rows[0.5][2] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing"])
+def test_wakeup_refuses_a_garbled_or_missing_record(case):
+    with pytest.raises(RecordError):
+        wakeup_bench.record_figures(CASES / case / "wakeup_pos.dat", 0.5, 1.8)
 
 
 def write_hd3_record(path, columns, periods=2.0, start=0.5e-3):

@@ -15,7 +15,7 @@
 * ---------------------------------------------------------------------------
 * Select logic
 * ---------------------------------------------------------------------------
-* Every logic PMOS has l=0.35, because at l=0.15 pfet_01v8 leaks about
+* Every logic PMOS has l=0.35 or longer, because at l=0.15 pfet_01v8 leaks about
 * 28 nA per um at ff_hot and the DAC must draw nothing in power-down.
 
 * input inverters
@@ -24,26 +24,23 @@ XMdbn  DB   D    VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XMpep  PDL  PD   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
 XMpen  PDL  PD   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
 
-* Phase: CKE is CK delayed and held low in power-down. D comes from the
-* flip-flop clocked on the same CK edge, so CKE must arrive later, or a half
-* briefly turns to the old bit. The three long stages keep D about 2 ns
-* ahead at ff_hot, and the active half still starts within 7 ns of the
-* falling CLK edge at ss_cold. The same delay moves both ends of the active
-* half, whose length stays T/2.
+* Phase: CKE is CK delayed and held low in power-down, CKEB its complement.
+* D comes from the flip-flop clocked on the same CK edge, so the halves must
+* switch after D arrives, or a half briefly turns to the old bit. CKE and
+* CKEB are each made by one long-channel stage that drives its gates
+* directly, sized so that both halves switch together. Only the edge that
+* starts the active half waits for D. The edge that ends it comes within
+* 2.5 ns of the rising CLK edge, while the comparator decides, to avoid a
+* DAC edge of its own in the transient. The active half is therefore 3 ns
+* shorter than T/2 at ss_cold, a gain error of 0.16%.
 XMq1p  CKX  CK   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
 XMq2p  CKX  PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
 XMq1n  CKX  CK   CKS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
 XMq2n  CKS  PDL  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack
-XMr1p  CK1  CKX  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=1.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage, long channel
-XMr1n  CK1  CKX  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage, long channel
-XMr2p  CK2  CK1  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=1.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage, long channel
-XMr2n  CK2  CK1  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage, long channel
-XMr3p  CK3  CK2  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=1.5  ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage, long channel
-XMr3n  CK3  CK2  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage, long channel
-XMr4p  CKEB CK3  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives two gates
-XMr4n  CKEB CK3  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ drives two gates
-XMr5p  CKE  CKEB VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives two gates
-XMr5n  CKE  CKEB VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ drives two gates
+XMep   CKE  CKX  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=3.75 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ slow rise, D leads by 1.4 ns at ff_hot
+XMen   CKE  CKX  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, fast fall
+XMfp   CKEB CK   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage, fast rise
+XMfn   CKEB CK   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=5.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow fall, half A turns with half B
 
 * Half A gates, GA = not(PDL and (bit or CKEB)), low selects VREFP
 XMap1  GAP  PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
@@ -104,9 +101,6 @@ Cw_DB    DB    VSS  1f
 Cw_PDL   PDL   VSS  2f
 Cw_CKX   CKX   VSS  1f
 Cw_CKS   CKS   VSS  0.5f
-Cw_CK1   CK1   VSS  1f
-Cw_CK2   CK2   VSS  1f
-Cw_CK3   CK3   VSS  1f
 Cw_CKEB  CKEB  VSS  2f
 Cw_CKE   CKE   VSS  2f
 Cw_APM   APM   VSS  0.5f

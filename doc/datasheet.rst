@@ -206,7 +206,7 @@ references through 1 kOhm into 10 pF, and CLK and PD through 1 kOhm with
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from the clean-clone CI run of commit 2e0b814
+The figures below come from the clean-clone CI run of commit d591c47
 (``HOME= CI=true bash .ci/run``, whole ``signoff run`` on each configuration),
 at every corner that a row names. Worst means the worst over the corner's
 fixed-seed mismatch samples where a row has samples, and a blank cell is a
@@ -236,7 +236,7 @@ The specification's rows are given first.
      - Source
    * - In-band SNDR of the transistor bitstream, -12 dBFS at 250 Hz; devices are silent in transient (``conversion_sine``)
      - ≥ 68 dB
-     - 78.73
+     - 80.65
      -
      -
      -
@@ -245,22 +245,22 @@ The specification's rows are given first.
      - ≤ 5 % of full scale
      - 1.17
      - 1.95
-     - 0.391
-     - 0.391
-     - extracted int1
-   * - SNDR of the real-number model at -12 dBFS and 250 Hz, with parameters from block simulations at the same corner (``sndr``)
-     - ≥ 68 dB
-     - 72.28
-     - 72.33
-     - 71.88
-     - 72.75
+     - 0
+     - 0.781
      - model and extracted int1
    * - Bit density over 256 cycles, model against transistors, worst of five DC inputs (``model_agreement``)
      - ≤ 2 % of full scale
      - 0.391
      - 0.391
      - 0.391
-     - 0.391
+     - 0.781
+     - model and extracted int1
+   * - SNDR of the real-number model at -12 dBFS and 250 Hz, with parameters from block simulations at the same corner (``sndr``)
+     - ≥ 68 dB
+     - 72.57
+     - 71.83
+     - 71.94
+     - 72.73
      - model and extracted int1
    * - Self-checking bench around the model (``decimator_bench``)
      - ≤ 0
@@ -299,21 +299,21 @@ The specification's rows are given first.
      - routed netlist
    * - HD3 of the first transconductor, 200 mVpp differential at 1 kHz, every corner with fixed-seed mismatch (``hd3``)
      - ≤ -64 dBc
-     - -84.60
-     - -78.25
-     - -89.57
+     - -84.55
+     - -78.16
+     - -89.54
      -
      - extracted int1
    * - Stretch goal for the HD3 of the first transconductor (``hd3_stretch``)
      - ≤ -75 dBc
-     - -84.60
-     - -78.25
-     - -89.57
+     - -84.55
+     - -78.16
+     - -89.54
      -
      - extracted int1
    * - HD3 of a plain pair of equal current and gm, less that of the cancelled transconductor (``hd3_benefit``)
      - ≥ 18 dB
-     - 28.69
+     - 28.91
      -
      -
      -
@@ -322,15 +322,15 @@ The specification's rows are given first.
      - ≤ 3 % of full scale
      - 0.781
      - 0.781
-     - 0.781
-     - 0.781
-     - extracted int1
+     - 1.56
+     - 1.56
+     - model and extracted int1
    * - Bias current from zero to within 5% of its final value after power-down release (``bias_startup``)
      - ≤ 20 µs
      - 11.28
      - 13.05
      - 9.31
-     - 11.13
+     - 11.14
      - extracted int1
    * - Input-referred noise from 0.5 Hz to 1 kHz, .noise estimate of the first integrator with the DAC held at one state (``noise``)
      - ≤ 10 µVrms
@@ -355,10 +355,10 @@ The specification's rows are given first.
      - extracted int1
    * - Current from the supply and reference pins in power-down at 70 C, taken from a transient (``pd_current``)
      - ≤ 200 nA
-     - 5.76
-     - 1.40
-     - 40.56
-     - 1.40
+     - 5.75
+     - 1.39
+     - 40.54
+     - 1.39
      - extracted int1
    * - Common-mode loop of the first integrator, with its loads in place (``cmfb1_phase_margin``)
      - ≥ 45 °
@@ -377,11 +377,12 @@ The specification's rows are given first.
 
 Every row above is met. The two stretch rows are printed and gate nothing,
 and the noise stretch goal is missed at every corner. The same sine over
-8192 clocks (``make sine-long`` at commit 2e0b814, outside CI) gives
-80.29 dB at tt with no wrong decision. The hd3 rows run at
+8192 clocks (``make sine-long`` at commit 2e0b814, outside CI, before the
+DAC's phase stages were cut to one) gives 80.29 dB at tt with no wrong
+decision. The hd3 rows run at
 tt, ss_cold and ff_hot with 10 samples each. The drawn first integrator's own
 configuration gives the same hd3 figure on its extraction (``hd3_extracted``,
--78.25 dBc at ss_cold, sample 5), with its DRC and LVS clean and its planted
+-78.16 dBc at ss_cold, sample 5), with its DRC and LVS clean and its planted
 layout fault caught (SIGNOFF PASS in the same run).
 
 The project's own rows follow. They hold the measurement floors, headroom,
@@ -403,35 +404,35 @@ offsets and common-mode errors under mismatch.
      - Source
    * - Least |VDS| of the int1 loads while converting a half-scale input (``int1_headroom``)
      - ≥ 0.1 V
-     - 0.267
+     - 0.28
      - 0.277
      - 0.231
-     - 0.109
-     - extracted int1
+     - 0.104
+     - model and extracted int1
    * - VDD less the highest int1 output voltage from power-down release on, both wake-up records (``int1_peak``)
      - ≥ 0 V
      - 0.371
-     - 0.423
+     - 0.422
      - 0.342
      - 0.341
-     - extracted int1
+     - model and extracted int1
    * - HD3 of a linear resistor on the hd3 record, the measurement's floor (``hd3_floor_linear``)
      - ≤ -100 dBc
-     - -168.6
-     - -172.5
-     - -181.1
+     - -169.2
+     - -164.5
+     - -175.3
      -
      - extracted int1
    * - HD3 of int1's folding stage and loads fed by an ideal sine current (``hd3_floor_fold``)
      - ≤ -70 dBc
-     - -96.36
-     - -89.73
-     - -104.7
+     - -97.66
+     - -91.64
+     - -102.2
      -
      - extracted int1
    * - StrongARM decision time for a 1 mV input (``cmp_decision``)
      - ≤ 100 ns
-     - 1.66
+     - 1.67
      - 2.42
      - 1.26
      - 2.43
@@ -445,17 +446,17 @@ offsets and common-mode errors under mismatch.
      - extracted int1 as DAC load
    * - DAC turn-on after the falling clock edge, at half the active differential current (``dac_on_delay``)
      - ≤ 10 ns
-     - 5.15
-     - 6.63
-     - 4.02
-     - 6.60
+     - 4.45
+     - 5.52
+     - 3.34
+     - 5.45
      - extracted int1 as DAC load
    * - Time by which the bit settles at the DAC before its delayed phase (``dac_bit_lead``)
      - ≥ 1 ns
-     - 2.71
-     - 3.37
-     - 2.22
-     - 3.37
+     - 1.87
+     - 2.33
+     - 1.39
+     - 2.33
      - extracted int1 as DAC load
    * - Bits against the sign of the comparator's input beyond 5 mV, sine record (``sine_wrong_decisions``)
      - ≤ 0
@@ -464,14 +465,14 @@ offsets and common-mode errors under mismatch.
      -
      -
      - extracted int1
-   * - Bits against the sign of the comparator's input beyond 5 mV, both wake-up records (``wake_wrong_decisions``)
+   * - Bits against the sign of the comparator's input beyond 5 mV, both half-scale wake-up records (``wake_wrong_decisions``)
      - ≤ 0
      - 0
      - 0
      - 0
      - 0
-     - extracted int1
-   * - Bits against the sign of the comparator's input beyond 5 mV, the model bench's five transistor records (``model_wrong_decisions``)
+     - model and extracted int1
+   * - Bits against the sign of the comparator's input beyond 5 mV, the five transistor records of the agreement row (``model_wrong_decisions``)
      - ≤ 0
      - 0
      - 0
@@ -480,10 +481,10 @@ offsets and common-mode errors under mismatch.
      - model and extracted int1
    * - Input-referred offset of int1 and the DAC, from the DAC balance at zero input, fixed-seed mismatch (``int1_offset``)
      - ±8 mV
-     - 2.36
-     - 2.10
-     - 2.79
-     - 2.21
+     - 2.45
+     - 2.18
+     - 2.88
+     - 2.29
      - extracted int1, servo
    * - Comparator input offset behind int2's output impedance, fixed-seed mismatch (``cmp_offset``)
      - ±30 mV
@@ -508,17 +509,17 @@ offsets and common-mode errors under mismatch.
      - extracted int1, servo
    * - Read-back error of a bench-only known differential current in the offset deck (``offset_readback``)
      - ±2 %
-     - -0.0316
-     - -0.0348
-     - -0.0178
-     - -0.0364
+     - -0.138
+     - -0.176
+     - -0.103
+     - -0.174
      - extracted int1, servo
    * - Largest DAC switch resistance against its resistor half (``dac_switch``)
      - ≤ 1 %
-     - 0.536
-     - 0.646
-     - 0.467
-     - 0.868
+     - 0.519
+     - 0.616
+     - 0.458
+     - 0.827
      - extracted int1, servo
    * - Least int1 folding cascode current, full-scale input and the DAC's active half with the minority bit (``cascode_min_current``)
      - ≥ 3 µA
@@ -528,13 +529,14 @@ offsets and common-mode errors under mismatch.
      - 5.22
      - extracted int1
 
-Both configurations ended in SIGNOFF PASS, and the run took 5326 s on
-8 cores, with a ``make sine-long`` record running beside it on one core.
+Both configurations ended in SIGNOFF PASS. The run took 3691 s of wall
+time and 396 CPU-minutes on 8 cores, with the configurations one after the
+other and never more simulations than cores.
 The planted faults of the run were each caught: the bias without its
 start-up device fails ``bias_startup`` (60 us), one auxiliary unit left out
-of the drawn first integrator fails the model's ``sndr`` row (57.8 to
-59.5 dB over the corners), a settling count of 25 clocks fails
-``decimator_bench`` (5611 failures), and the auxiliary drains wired to the
+of the drawn first integrator fails the model's ``sndr`` row (59.05, 57.77,
+59.66 and 58.60 dB at tt, ss_cold, ff_hot and ss_cold_lowrc), a settling
+count of 25 clocks fails ``decimator_bench`` (5485 failures), and the auxiliary drains wired to the
 uncrossed folding nodes fail the first integrator's LVS.
 
 6. Real-number model
@@ -602,10 +604,10 @@ parameter is typed in. The table below gives the parameters at each corner
      - 400.9
      - 412.8
    * - DAC full scale over a period (mV)
-     - 193.2
-     - 187.3
-     - 200.4
-     - 206.4
+     - 192.9
+     - 187.1
+     - 200.2
+     - 206.1
    * - Gm2 (µS)
      - 1.578
      - 1.445
@@ -637,15 +639,15 @@ parameter is typed in. The table below gives the parameters at each corner
      - 8.79
      - 8.00
    * - DAC turn-on after the falling clock edge (ns)
-     - 5.15
-     - 6.63
-     - 4.02
-     - 6.60
+     - 4.45
+     - 5.53
+     - 3.34
+     - 5.45
    * - DAC turn-off after the rising clock edge (ns)
-     - 4.62
-     - 6.04
-     - 3.57
-     - 6.00
+     - 1.78
+     - 2.48
+     - 1.25
+     - 2.45
    * - Bias start-up, t_wake (µs)
      - 11.3
      - 13.1
@@ -657,14 +659,17 @@ because these runs hold no mismatch. The model's cubic term comes from a DC
 fit, which reads the third harmonic 5 dB lower than the hd3 bench does at
 1 kHz (*Figlin design notes*, section 7.1).
 
-The model is compared with the whole transistor modulator at five DC inputs.
-Both are released from power-down with the same timing, and the density of
-the 256 bits from 100 us after release is taken from each. The transistor
+The model is compared with the whole transistor modulator at five DC inputs
+by the wakeup bench (``benches/wakeup_bench.py``), whose two half-scale
+records also give the wake-up rows. Both are released from power-down with
+the same timing, and the density of the 256 bits from 100 us after release
+is taken from each. The bench makes the block runs at its own corner, so the
+model's parameters there are those of the table above. The transistor
 records run at the loop's truncation tolerance (trtol=3, chgtol=1e-16), and
 no bit in them goes against a comparator input beyond 5 mV. The table below
 gives both densities side by side, from the same run.
 
-.. Generated by benches/datasheet_tables.py from the run's model bench printouts. Do not edit.
+.. Generated by benches/datasheet_tables.py from the run's wakeup bench printouts. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -676,43 +681,41 @@ gives both densities side by side, from the same run.
      - ff_hot
      - ss_cold_lowrc
    * - -0.75
-     - 0.11328 / 0.11328
+     - 0.10938 / 0.10938
      - 0.09766 / 0.09766
-     - 0.12891 / 0.12500
-     - 0.14062 / 0.13672
+     - 0.12500 / 0.12500
+     - 0.13281 / 0.13281
    * - -0.50
-     - 0.24219 / 0.23828
+     - 0.24219 / 0.24219
      - 0.23438 / 0.23438
-     - 0.25391 / 0.25391
-     - 0.25781 / 0.25391
+     - 0.25391 / 0.25000
+     - 0.26172 / 0.25781
    * - 0
      - 0.50000 / 0.50000
      - 0.50000 / 0.50000
      - 0.50000 / 0.50391
      - 0.50000 / 0.50000
    * - +0.50
-     - 0.75781 / 0.76172
+     - 0.76172 / 0.76172
      - 0.76562 / 0.76953
      - 0.75000 / 0.75000
-     - 0.74219 / 0.74609
+     - 0.73828 / 0.74609
    * - +0.75
      - 0.88672 / 0.89062
-     - 0.90234 / 0.89844
+     - 0.90234 / 0.90234
      - 0.87500 / 0.87500
      - 0.86328 / 0.86328
    * - Worst difference (% of FS)
      - 0.39
      - 0.39
      - 0.39
-     - 0.39
+     - 0.78
 
 One count in 256 bits is 0.39% of full scale, so the model and the
 transistors agree to within two counts at every corner, against the 2% limit.
-The model bench took 33 to 36 CPU-minutes a corner in the CI run, nearly all
-of it in the five transistor records. It starts them side by side on the
-cores that are free, so on an idle machine it takes about 7 minutes of wall
-time (34 CPU-minutes at tt), and in CI, where the other benches hold the
-cores, 43 to 47 minutes.
+The wakeup bench makes its five records one after another on one core, and
+took 29 to 34 minutes a corner in the CI run. The model bench, which makes
+the block runs and the model's sine alone, took about 2.6 minutes a corner.
 
 7. Decimator
 ------------

@@ -48,7 +48,7 @@ corners.
 ## 2. Results
 
 The table gives each row of the specification at its worst corner, from the
-clean-clone CI run of commit 2e0b814 (`make test`, whole `signoff run` on
+clean-clone CI run of commit d591c47 (`make test`, whole `signoff run` on
 each configuration). The datasheet (`doc/datasheet.rst`, section 5) gives
 every row at every corner, with the project's own rows, and the model's
 parameters and densities beside the transistors'. "Extracted int1" means that
@@ -58,29 +58,31 @@ noise analysis and its devices are silent in transient.
 
 | Figure (row) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 71.88 dB | ff_hot | model |
-| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.39% | every corner | model and extracted int1 |
-| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 78.73 dB | tt | extracted int1 |
-| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -78.25 dBc | ss_cold, sample 5 | extracted int1 |
-| HD3 stretch (`hd3_stretch`, `hd3_extracted_stretch`) | ≤ -75 dBc | -78.25 dBc | ss_cold, sample 5 | extracted int1 |
-| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 28.69 dB | tt | extracted int1 |
-| Wake-up window difference (`wake`) | ≤ 3% of FS | 0.78% | every corner | extracted int1 |
+| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 71.83 dB | ss_cold | model |
+| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.78% | ss_cold_lowrc | model and extracted int1 |
+| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 80.65 dB | tt | extracted int1 |
+| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -78.16 dBc | ss_cold, sample 5 | extracted int1 |
+| HD3 stretch (`hd3_stretch`, `hd3_extracted_stretch`) | ≤ -75 dBc | -78.16 dBc | ss_cold, sample 5 | extracted int1 |
+| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 28.91 dB | tt | extracted int1 |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ff_hot, ss_cold_lowrc | extracted int1 |
 | Density error at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.95% | ss_cold | extracted int1 |
 | Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 13.05 µs | ss_cold | extracted int1 |
 | Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.79 µVrms | ff_hot | extracted int1, .noise estimate |
 | Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.79 µVrms, missed | ff_hot | extracted int1, .noise estimate |
 | Active current at 1.8 V (`active_current`) | ≤ 50 µA | 47.59 µA | tt | extracted int1 |
-| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 40.6 nA | ff_hot | extracted int1 |
+| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 40.5 nA | ff_hot | extracted int1 |
 | Common-mode phase margins (`cmfb1_phase_margin`, `cmfb2_phase_margin`) | ≥ 45° | 79.0°, 76.3° | ss_cold, ff_hot | extracted int1, servo |
 | Decimator logic bench and reset test (`decimator_bench`, `decimator_reset`) | 0, 0 | 0, 0 | | RTL in Icarus |
 | Decimator setup and hold slack (`decimator_setup_slack`, `decimator_hold_slack`) | ≥ 0 ns | 973.05 ns, 0.269 ns | slow, fast | routed netlist |
 | Decimator routing violations (`decimator_route`) | 0 | 0 | | routed netlist |
 
 Every row is met, and the noise stretch goal is missed. Both configurations
-ended in SIGNOFF PASS, in 5326 s of CI on 8 cores (a `make sine-long` record
-ran beside it on one core), and the planted faults were each caught. CI
-misses its 30-minute target; *Figlin design notes*, section 8.11, says
-where the CPU goes. The project's open items, with their reasons, stand in
+ended in SIGNOFF PASS and the planted faults were each caught. The run took
+3691 s of wall time and 396 CPU-minutes on 8 cores. The sine record alone
+takes 47 minutes of one core, so CI misses its 30-minute target and the
+project's 55-minute goal, and a machine of 2 cores would need at least
+198 minutes (*Figlin design notes*, section 8.13, gives the time of each
+bench). The project's open items, with their reasons, stand in
 `signoff/pending`.
 
 Two benches hold the loop's differential operating point with a bench-only
@@ -93,15 +95,15 @@ mismatch offsets, and these rows need an AC analysis or an operating point
 near the converting loop's mean. The servo carries no common-mode current,
 so neither common-mode loop sees it.
 
-The whole-modulator benches (sine, wakeup, current and the model bench's
-records) run at a truncation tolerance of trtol=3 with chgtol=1e-16, and
-solve with KLU, which is about 14% faster on them. At
+The whole-modulator benches (sine, wakeup and current) run at a truncation
+tolerance of trtol=3 with chgtol=1e-16, and solve with KLU, which is 13 to
+24% faster on them. At
 ngspice's defaults the transient stepped over decisions and put a false white
 floor in band (*Figlin design notes*, section 4.6). They count the bits that
 go against the sign of the comparator's input where it exceeds 5 mV, and the
 count is 0 in every run listed here. A spectrum of the transistor sine record
 is shown below (`doc/sine_spectrum.png`, drawn by `benches/sine_post.py
---plot` from the sine record of the CI run above, 78.73 dB).
+--plot` from the sine record of the CI run above, 80.65 dB).
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)
 
@@ -141,14 +143,15 @@ into `build/model/spectrum_tt.png`, in under a minute.
     make model
 
 The second passes the tests, and is the command that `.ci/run` calls. It runs
-the measurement scripts' tests with pytest, then `signoff run` on each
-configuration in `signoff/`, whole, and prints `signoff/pending`.
+`signoff run` on each configuration in `signoff/`, whole, one after the other
+on as many threads as the machine has cores, with the measurement scripts'
+tests in pytest beside them, and prints `signoff/pending`.
 
     make test
 
 The model takes its typical parameters from `model/figlin_params_tt.txt`,
 which `make model-params` generates from the model bench's block runs at tt
-(about 5 minutes). At every other corner, and in CI, the model bench runs its
+(about 3 minutes). At every other corner, and in CI, the model bench runs its
 own block simulations first.
 
 The whole transistor modulator converts the same sine over 2048 clocks with
@@ -164,8 +167,8 @@ shortest bench at the crossings of the specified ranges that are not
 corners of the sign-off (*Figlin design notes*, section 6). `make decimator`
 runs the decimator's logic bench and reset test in Icarus, `make
 decimator-flow` takes it through the stock OpenROAD flow, and `make plots`
-draws the datasheet's plots from a model bench run at every corner and an
-hd3 sweep at tt. The same sine over 8192 clocks (the tone on bin 8) takes
+draws the datasheet's plots from a model bench run at every corner, a wakeup
+bench run at tt and an hd3 sweep at tt. The same sine over 8192 clocks (the tone on bin 8) takes
 about 3.5 hours of one core with the return-to-zero DAC, and writes its
 spectrum to `doc/sine_long_spectrum.png`.
 
@@ -211,7 +214,7 @@ layout-png`).
 | rtl/ | the sinc3 decimator |
 | tb/ | the model's record driver, the decimator's logic bench and reset test |
 | flow/ | the decimator's stock OpenROAD flow set-up and script |
-| benches/ | ngspice decks, their Python post scripts, the model bench and its block decks (benches/model/), the decimator bench, the datasheet plots |
+| benches/ | ngspice decks, their Python post scripts, the model and wakeup benches and their block decks (benches/model/), the decimator bench, the datasheet plots |
 | measure/ | measurement scripts (HD3, in-band SNDR, window means), with tests in tests/ |
 | signoff/ | sign-off configurations (the modulator, the drawn first integrator, the crossings), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |

@@ -80,7 +80,8 @@ def table(spec_rows, figures):
         name = row["name"]
         if name not in figures:
             raise KeyError(f"row {name} has no value in the run")
-        lines.append(f"   * - {row['about'][0].upper()}{row['about'][1:]} (``{name}``)")
+        about = row["about"].replace("|", "\\|")
+        lines.append(f"   * - {about[0].upper()}{about[1:]} (``{name}``)")
         lines.append(f"     - {limit_text(row)}")
         for corner in CORNERS:
             values = figures[name].get(corner)

@@ -402,7 +402,7 @@ offsets and common-mode errors under mismatch.
      - ff_hot
      - ss_cold_lowrc
      - Source
-   * - Least |VDS| of the int1 loads while converting a half-scale input (``int1_headroom``)
+   * - Least \|VDS\| of the int1 loads while converting a half-scale input (``int1_headroom``)
      - ≥ 0.1 V
      - 0.28
      - 0.277

@@ -819,10 +819,10 @@ counts 25 settling clocks instead of 26, and the logic bench must fail on it.
 The plots below are drawn by ``make plots`` (``benches/plots.py``) from
 simulation output.
 
-The model's bitstream spectrum at its worst corner, ff_hot, is shown first.
-It was drawn from the parameter file that the model bench wrote at ff_hot in
-the clean-clone CI run of section 5 (71.88 dB), by ``benches/plots.py`` on
-that run's model folders, as ``make plots`` does on its own run. The -12 dBFS tone sits on bin 64 of 65536 clocks, and
+The model's bitstream spectrum at its worst corner, ss_cold, is shown first.
+It was drawn by ``make plots`` at commit d591c47 from its own model bench
+run at every corner, whose parameters and SNDR (71.83 dB at ss_cold) are
+those of the CI run of section 5. The -12 dBFS tone sits on bin 64 of 65536 clocks, and
 the in-band floor rises at 40 dB a decade, as the second-order loop shapes it,
 above the flat floor of the input noise.
 
@@ -831,18 +831,20 @@ above the flat floor of the input noise.
 HD3 of the first transconductor against the input level at tt, beside the
 plain pair of equal current and gm, is shown next. It comes from ``signoff
 sim signoff/figlin.toml hd3 --corner tt --samples 0 --at
-amp=0.0125,0.025,0.05,0.075,0.1`` at commit 2e0b814, on the extracted first
-integrator with the return-to-zero DAC driven as in the loop. The cancelled
-stage reads -111.1, -104.1, -90.2, -77.6 and -63.6 dBc at 50, 100, 200, 300
-and 400 mVpp, against -85.7 to -49.4 dBc for the plain pair. The residual
-of -77.5 dBc at 50 mVpp that the sweep of commit 88e49e1 showed is gone in
-this sweep; which change removed it was not isolated.
+amp=0.0125,0.025,0.05,0.075,0.1`` at commit d591c47 (in ``make plots``), on
+the extracted first integrator with the return-to-zero DAC driven as in the
+loop. The cancelled stage reads -108.3, -103.7, -90.5, -77.6 and -63.6 dBc at
+50, 100, 200, 300 and 400 mVpp, against -85.7 to -49.4 dBc for the plain
+pair. The benefit row is specified at 200 mVpp. At 400 mVpp, twice that
+level, the sweep reads 14.2 dB and ``signoff sim`` prints the row as missed
+there.
 
 .. image:: hd3_level.png
 
 The means of 128-bit windows after power-down release at the five DC inputs
 of the model_agreement row are shown next, for the transistors (solid) and
-the model (dashed) at tt, from the same CI run as the spectrum. Both settle
+the model (dashed) at tt, from the wakeup bench run of the same ``make
+plots``. Both settle
 within the first window. The dotted line marks the start of the agreement
 window at 100 us.
 

@@ -820,18 +820,19 @@ The plots below are drawn by ``make plots`` (``benches/plots.py``) from
 simulation output.
 
 The model's bitstream spectrum at its worst corner, ss_cold, is shown first.
-It was drawn by ``make plots`` at commit d591c47 from its own model bench
-run at every corner, whose parameters and SNDR (71.83 dB at ss_cold) are
-those of the CI run of section 5. The -12 dBFS tone sits on bin 64 of 65536 clocks, and
-the in-band floor rises at 40 dB a decade, as the second-order loop shapes it,
-above the flat floor of the input noise.
+It was drawn by ``make plots`` on the circuits and benches of commit
+d591c47, from its own model bench run at every corner, whose parameters and
+SNDR (71.83 dB at ss_cold) are those of the CI run of section 5. The
+-12 dBFS tone sits on bin 64 of 65536 clocks, and the in-band floor rises at
+40 dB a decade, as the second-order loop shapes it, above the flat floor of
+the input noise.
 
 .. image:: model_spectrum.png
 
 HD3 of the first transconductor against the input level at tt, beside the
 plain pair of equal current and gm, is shown next. It comes from ``signoff
 sim signoff/figlin.toml hd3 --corner tt --samples 0 --at
-amp=0.0125,0.025,0.05,0.075,0.1`` at commit d591c47 (in ``make plots``), on
+amp=0.0125,0.025,0.05,0.075,0.1`` in the same ``make plots``, on
 the extracted first integrator with the return-to-zero DAC driven as in the
 loop. The cancelled stage reads -108.3, -103.7, -90.5, -77.6 and -63.6 dBc at
 50, 100, 200, 300 and 400 mVpp, against -85.7 to -49.4 dBc for the plain

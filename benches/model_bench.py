@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# model_bench.py : real-number model against the transistor modulator
+# model_bench.py : block runs and the real-number model's sine
 # ---------------------------------------------------------------------------
 import argparse
 import os

@@ -32,7 +32,7 @@ XMpen  PDL  PD   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * starts the active half waits for D. The edge that ends it comes within
 * 2.5 ns of the rising CLK edge, while the comparator decides, to avoid a
 * DAC edge of its own in the transient. The active half is therefore 3 ns
-* shorter than T/2 at ss_cold, a gain error of 0.16%.
+* shorter than T/2 at ss_cold, a gain error of 0.15%.
 XMq1p  CKX  CK   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
 XMq2p  CKX  PDL  VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low leakage
 XMq1n  CKX  CK   CKS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ doubled for the stack

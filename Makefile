@@ -13,7 +13,7 @@ CORNER  ?= tt
 # otherwise from the pip package klayout.
 LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup layout layout-png model model-params sine sine-long decimator decimator-flow plots crossings test pytest signoff bench pending clean
+.PHONY: setup layout layout-png model model-params sine sine-long decimator decimator-flow plots crossings crossings-sine test pytest signoff bench pending clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -140,3 +140,10 @@ crossings: setup layout
 	    --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/nominal
 	signoff sim signoff/crossings/crossings.toml offset comparator_offset stability \
 	    --corner $(CROSSINGS) -j 2 --out build/crossings/mismatch
+
+# The transistor sine record at 1.7 V and 70 C, about an hour of one core a
+# crossing, judged by the rows of signoff/crossings/crossings.toml.
+SINE_CROSSINGS := ff_1v7_lowrc,tt_1v7
+
+crossings-sine: setup layout
+	signoff sim signoff/crossings/crossings.toml sine --corner $(SINE_CROSSINGS) -j $(CORES) --out build/crossings/sine

@@ -133,7 +133,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Crossings of the specified ranges, outside CI
 # ---------------------------------------------------------------------------
-CROSSINGS := ff_1v7_lowrc,ff_1v7_highrc,ff_hot_highrc
+CROSSINGS := ff_1v7_lowrc,ff_1v7_highrc,ff_hot_highrc,ss_1v7_lowrc
 
 crossings: setup layout
 	signoff sim signoff/crossings/crossings.toml noise stability startup comparator current hd3 hd3_floor cascode \
@@ -143,7 +143,7 @@ crossings: setup layout
 
 # The transistor sine record at 1.7 V and 70 C, about an hour of one core a
 # crossing, judged by the rows of signoff/crossings/crossings.toml.
-SINE_CROSSINGS := ff_1v7_lowrc,tt_1v7
+SINE_CROSSINGS := ff_1v7_lowrc,ff_1v7_highrc,tt_1v7,ss_1v7_lowrc,ss_1v7_highrc
 
 crossings-sine: setup layout
 	signoff sim signoff/crossings/crossings.toml sine --corner $(SINE_CROSSINGS) -j $(CORES) --out build/crossings/sine

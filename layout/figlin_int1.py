@@ -289,14 +289,14 @@ def floorplan():
     rows.append([*tapped("p", "VSS", None, [
         dummy("n", 10, 8, "VSS"), cas_p, cas_n, cas_n, cas_p, cas_p, cas_n, cas_n, cas_p, dummy("n", 10, 8, "VSS"),
         unit("n", 6.3, 8, "CASS", "VCAS", "VCAS"), unit("n", 1, 1, "VCAS", "ISNK", "VDD"), unit("n", 2, 1, "VSS", "ISRC", "CASB"),
-        unit("n", 2, 10, "VSS", "VBC", "VBC"), unit("n", 2, 10, "VSS", "VBC", "DA"), unit("n", 2, 10, "VSS", "VBC", "DB"),
+        unit("n", 1, 1, "VBC", "PDB", "VRB"), unit("n", 2, 10, "VSS", "VBC", "VBC"), unit("n", 2, 10, "VSS", "VBC", "DA"), unit("n", 2, 10, "VSS", "VBC", "DB"),
         unit("n", 1, 20, "DA", "OUTP", "CMX"), unit("n", 1, 20, "DA", "VREF", "CMY"),
         unit("n", 1, 20, "DB", "OUTN", "CMX"), unit("n", 1, 20, "DB", "VREF", "CMY"),
         unit("n", 2, 10, "VSS", "CMZ", "CMZ"), unit("n", 2, 10, "VSS", "CMZ", "CMO"),
         unit("n", 1, 4, "VSS", "OUTP", "WAKE"), unit("n", 1, 4, "VSS", "OUTN", "WAKE"),
         unit("n", 0.42, 4, "VSS", "WAKE", "CMI")]),
                  ("gap", 2.0),
-                 ("res", 0.35, [("SRCS", "VSS", 19, 349), ("CASS", "CASB", 35, 650), ("VREF", "VBC", 22, 410)])])
+                 ("res", 0.35, [("SRCS", "VSS", 19, 349), ("CASS", "CASB", 35, 650)])])
 
     # tail units in two rows around the diode and the auxiliary tail, then the
     # CMFB PMOS and the load-gate hold, all in VDD wells
@@ -304,7 +304,7 @@ def floorplan():
     spare = dummy("p", 20, 8, "VDD", "VDD")
     rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("SA"), tail("VCAS", "REFG"), tail("SP"), tail("SP"), spare,
                                            unit("p", 1, 8, "VDD", "ISNK", "WAKE", "VDD"), unit("p", 1, 0.5, "VDD", "PDB", "CMI", "VDD")]))
-    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), tail("VREF", "REFG"), tail("ISNK"), tail("SP"), tail("SP"), spare,
+    rows.append(tapped("n", "VDD", "VDD", [spare, tail("SP"), tail("SP"), spare, tail("ISNK"), tail("SP"), tail("SP"), spare,
                                            unit("p", 10, 10, "VDD", "CMX", "CMX", "VDD"), unit("p", 10, 10, "VDD", "CMY", "CMY", "VDD"),
                                            unit("p", 5, 10, "VDD", "CMX", "CMO", "VDD"), unit("p", 5, 10, "VDD", "CMY", "CMZ", "VDD")]))
 
@@ -323,6 +323,11 @@ def floorplan():
 
     # mirror gate filter, 2 MOhm in two halves, beside the lower input row
     rows[-2] += [("gap", 2.0), ("res", 0.35, [("ISNK", "REFM", 56, 1000), ("REFM", "REFG", 56, 1000)])]
+
+    # common-mode reference divider beside the upper input row, its two load
+    # halves either side of the lower arm and dummies at both ends
+    rows[-1] += [("gap", 2.0), ("res", 0.35, [("VSS", "VSS", 1, None), ("LDP", "VREF", 41, 770), ("VREF", "VRB", 21, 385),
+                                              ("LDN", "VREF", 41, 770), ("VSS", "VSS", 1, None)])]
 
     # loads, four rows of 8 fingers of 15 um a side in wells tied to LDP and LDN
     for _ in range(4):

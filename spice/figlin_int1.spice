@@ -61,7 +61,7 @@ xmsrc  ISRC ISRC SRCS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16
 xrsrc  SRCS VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=349  $ 11 times a sink resistor
 xmskp  FP   ISRC SKP  VSS sky130_fd_pr__nfet_01v8 w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58  $ 1760 um2 keeps flicker under the resistor noise
 xmskn  FN   ISRC SKN  VSS sky130_fd_pr__nfet_01v8 w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58  $ as xmskp
-xrskp  SKP  VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ 31 kOhm, 0.35 V at 11 uA, wide for matching
+xrskp  SKP  VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ 31 kOhm, 0.44 V at 14 uA at tt, wide for matching
 xrskn  SKN  VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ as xrskp
 
 * ---------------------------------------------------------------------------
@@ -108,7 +108,7 @@ xmln5  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=12
 xmln6  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
 xmln7  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
 xmln8  OUTN CMI LDN LDN sky130_fd_pr__pfet_01v8 w=60 l=3.5 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ as xmlp1
-xrlp   VDD  LDP VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ 31 kOhm, 0.2 V at 6.4 uA, wide for matching
+xrlp   VDD  LDP VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ 31 kOhm, 0.3 V at 10 uA at tt, wide for matching
 xrln   VDD  LDN VSS sky130_fd_pr__res_high_po w=2.85 l=278  $ as xrlp
 
 * ---------------------------------------------------------------------------
@@ -120,19 +120,25 @@ xc1b   OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ other half, plates sw
 * ---------------------------------------------------------------------------
 * Common-mode feedback
 * ---------------------------------------------------------------------------
-* Reference leg
-* The reference and cascode mirrors take ISNK through 2 MOhm, which with
-* their gates averages out the 4 us line boost at release. On the boosted
-* line VREF came within 0.1 V of VDD, the CMFB drove the outputs there, and
-* VCAS rose above VDD.
+* Cascode mirror gate filter
+* The cascode mirror takes ISNK through 2 MOhm, which with its gate averages
+* out the 4 us line boost at release, so VCAS does not follow the boost.
 xrreff1 ISNK REFM VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 MOhm, no DC current
 xrreff2 REFM REFG VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ second half
-xmrefm VREF REFG VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1 uA into the reference
-xrref  VREF VBC  VSS sky130_fd_pr__res_high_po w=0.35 l=410  $ 410 kOhm above the diode
-xmrefd VBC  VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for the sense tails
+
+* Reference leg
+* VREF is the midpoint of the loads' sources and the sense-tail diode. The
+* outputs then stay centred between the loads and the cascodes as the supply
+* falls and the load drop rises with temperature. The diode takes the
+* divider's current, so the leg needs no mirror of its own.
+xrrefp LDP  VREF VSS sky130_fd_pr__res_high_po w=0.35 l=770  $ 770 kOhm from each load source, VREF sees their mean
+xrrefn LDN  VREF VSS sky130_fd_pr__res_high_po w=0.35 l=770  $ as xrrefp
+xrref  VREF VRB  VSS sky130_fd_pr__res_high_po w=0.35 l=385  $ the upper pair in parallel, so VREF sits at the midpoint
+xmrefs VRB  PDB  VBC  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the divider in power-down
+xmrefd VBC  VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for the sense tails, 0.8 to 1.2 uA
 
 * Difference-difference sense pairs
-xmta1  DA   VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA sense tail
+xmta1  DA   VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sense tail, as the diode
 xmtb1  DB   VBC  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmta1
 xmsa1  CMX  OUTP DA   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow for a 0.3 V linear range
 xmsa2  CMY  VREF DA   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmsa1

@@ -66,7 +66,8 @@ The blocks are listed below.
    * - figlin_int1
      - divider, primary and auxiliary PMOS pairs (8 and 1 units of 10/20 a
        side), degenerated folding sinks and loads, cascodes, C1 of 40 pF as
-       antiparallel MIM halves, common-mode feedback, power-down hold
+       antiparallel MIM halves, common-mode feedback to the midpoint of
+       the loads' sources and a diode, power-down hold
      - drawn, extracted
    * - figlin_int2
      - degenerated NMOS pair, PMOS loads, C2 of 15 pF in series with Rz of
@@ -166,8 +167,15 @@ It runs on the modulator's CLK.
 The specified ranges are a supply of 1.7 to 1.95 V and a temperature of 0 to
 70 C. Every figure of section 5 is judged at the corners below. The crossings
 of the ranges that are not corners (fast and hot at 1.7 V with low and with
-high resistors, and fast and hot at 1.95 V with high resistors) are run
-outside CI by ``make crossings`` (*Figlin design notes*, section 6).
+high resistors, fast and hot at 1.95 V with high resistors, and slow and hot
+at 1.7 V with low resistors) are run outside CI by ``make crossings``
+(*Figlin design notes*, section 6), and every row that their benches hold is
+met there, the active current aside, whose limit the specification sets
+at tt and 1.8 V. The transistor sine record at -12 dBFS runs outside CI at the
+five crossings of 1.7 V and 70 C by ``make crossings-sine``. At commit
+263928f it gave 81.11 dB at ff_1v7_lowrc, 77.63 dB at ff_1v7_highrc,
+78.85 dB at tt_1v7, 76.84 dB at ss_1v7_lowrc and 76.62 dB at
+ss_1v7_highrc, against 68 dB, with no wrong decision.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +214,7 @@ references through 1 kOhm into 10 pF, and CLK and PD through 1 kOhm with
 5. Electrical characteristics
 -----------------------------
 
-The figures below come from the clean-clone CI run of commit d591c47
+The figures below come from the clean-clone CI run of commit 263928f
 (``HOME= CI=true bash .ci/run``, whole ``signoff run`` on each configuration),
 at every corner that a row names. Worst means the worst over the corner's
 fixed-seed mismatch samples where a row has samples, and a blank cell is a
@@ -236,7 +244,7 @@ The specification's rows are given first.
      - Source
    * - In-band SNDR of the transistor bitstream, -12 dBFS at 250 Hz; devices are silent in transient (``conversion_sine``)
      - ≥ 68 dB
-     - 80.65
+     - 73.00
      -
      -
      -
@@ -245,22 +253,22 @@ The specification's rows are given first.
      - ≤ 5 % of full scale
      - 1.17
      - 1.95
-     - 0
+     - 0.391
      - 0.781
      - model and extracted int1
    * - Bit density over 256 cycles, model against transistors, worst of five DC inputs (``model_agreement``)
      - ≤ 2 % of full scale
      - 0.391
      - 0.391
-     - 0.391
      - 0.781
+     - 0.391
      - model and extracted int1
    * - SNDR of the real-number model at -12 dBFS and 250 Hz, with parameters from block simulations at the same corner (``sndr``)
      - ≥ 68 dB
-     - 72.57
-     - 71.83
-     - 71.94
-     - 72.73
+     - 72.17
+     - 72.15
+     - 72.00
+     - 72.77
      - model and extracted int1
    * - Self-checking bench around the model (``decimator_bench``)
      - ≤ 0
@@ -299,21 +307,21 @@ The specification's rows are given first.
      - routed netlist
    * - HD3 of the first transconductor, 200 mVpp differential at 1 kHz, every corner with fixed-seed mismatch (``hd3``)
      - ≤ -64 dBc
-     - -84.55
-     - -78.16
-     - -89.54
+     - -84.66
+     - -79.51
+     - -87.27
      -
      - extracted int1
    * - Stretch goal for the HD3 of the first transconductor (``hd3_stretch``)
      - ≤ -75 dBc
-     - -84.55
-     - -78.16
-     - -89.54
+     - -84.66
+     - -79.51
+     - -87.27
      -
      - extracted int1
    * - HD3 of a plain pair of equal current and gm, less that of the cancelled transconductor (``hd3_benefit``)
      - ≥ 18 dB
-     - 28.91
+     - 28.14
      -
      -
      -
@@ -322,67 +330,71 @@ The specification's rows are given first.
      - ≤ 3 % of full scale
      - 0.781
      - 0.781
-     - 1.56
-     - 1.56
+     - 0.781
+     - 0.781
      - model and extracted int1
    * - Bias current from zero to within 5% of its final value after power-down release (``bias_startup``)
      - ≤ 20 µs
-     - 11.28
-     - 13.05
-     - 9.31
-     - 11.14
+     - 10.63
+     - 12.24
+     - 8.99
+     - 12.69
      - extracted int1
    * - Input-referred noise from 0.5 Hz to 1 kHz, .noise estimate of the first integrator with the DAC held at one state (``noise``)
      - ≤ 10 µVrms
-     - 8.24
-     - 7.87
-     - 8.79
-     - 8.00
+     - 8.28
+     - 7.92
+     - 8.84
+     - 8.05
      - extracted int1, .noise estimate
    * - Stretch goal for the input-referred noise (``noise_stretch``)
      - ≤ 7 µVrms
-     - 8.24
-     - 7.87
-     - 8.79
-     - 8.00
+     - 8.28
+     - 7.92
+     - 8.84
+     - 8.05
      - extracted int1, .noise estimate
    * - Mean current from the supply and reference pins while converting, taken from a transient (``active_current``)
      - ≤ 50 µA
-     - 47.59
+     - 47.52
      -
      -
      -
      - extracted int1
    * - Current from the supply and reference pins in power-down at 70 C, taken from a transient (``pd_current``)
      - ≤ 200 nA
-     - 5.75
-     - 1.39
-     - 40.54
-     - 1.39
+     - 5.77
+     - 1.41
+     - 40.56
+     - 1.41
      - extracted int1
    * - Common-mode loop of the first integrator, with its loads in place (``cmfb1_phase_margin``)
      - ≥ 45 °
-     - 80.55
-     - 79.01
-     - 83.55
-     - 84.34
+     - 77.22
+     - 76.01
+     - 80.90
+     - 81.21
      - extracted int1, servo
    * - Common-mode loop of the second integrator, with its loads in place (``cmfb2_phase_margin``)
      - ≥ 45 °
-     - 76.70
+     - 76.68
      - 77.29
-     - 76.31
-     - 77.85
+     - 76.26
+     - 77.81
      - extracted int1, servo
 
 Every row above is met. The two stretch rows are printed and gate nothing,
-and the noise stretch goal is missed at every corner. The same sine over
-8192 clocks (``make sine-long`` at commit 2e0b814, outside CI, before the
-DAC's phase stages were cut to one) gives 80.29 dB at tt with no wrong
-decision. The hd3 rows run at
-tt, ss_cold and ff_hot with 10 samples each. The drawn first integrator's own
+and the noise stretch goal is missed at every corner. The sine record's
+2048 clocks hold eight in-band bins, so its figure moves by several dB
+from one record to the next. Records at tt with the input common mode
+moved by 1 and 2 mV either way read 77.36 to 79.41 dB (*Figlin design
+notes*, section 8.15). The same sine over 8192 clocks (``make sine-long``
+at commit 2e0b814, outside CI, on the former common-mode reference and
+before the DAC's phase stages were cut to one) gives 80.29 dB at tt with no
+wrong decision. The hd3 rows run at tt, ss_cold and ff_hot with 10 samples
+each. The drawn first integrator's own
 configuration gives the same hd3 figure on its extraction (``hd3_extracted``,
--78.16 dBc at ss_cold, sample 5), with its DRC and LVS clean and its planted
+-79.51 dBc at ss_cold, sample 6), with its DRC and LVS clean and its planted
 layout fault caught (SIGNOFF PASS in the same run).
 
 The project's own rows follow. They hold the measurement floors, headroom,
@@ -404,29 +416,29 @@ offsets and common-mode errors under mismatch.
      - Source
    * - Least \|VDS\| of the int1 loads while converting a half-scale input (``int1_headroom``)
      - ≥ 0.1 V
-     - 0.28
-     - 0.277
-     - 0.231
-     - 0.104
+     - 0.283
+     - 0.263
+     - 0.272
+     - 0.149
      - model and extracted int1
    * - VDD less the highest int1 output voltage from power-down release on, both wake-up records (``int1_peak``)
      - ≥ 0 V
-     - 0.371
-     - 0.422
-     - 0.342
-     - 0.341
+     - 0.423
+     - 0.473
+     - 0.381
+     - 0.421
      - model and extracted int1
    * - HD3 of a linear resistor on the hd3 record, the measurement's floor (``hd3_floor_linear``)
      - ≤ -100 dBc
-     - -169.2
-     - -164.5
-     - -175.3
+     - -167.3
+     - -163.9
+     - -173.6
      -
      - extracted int1
    * - HD3 of int1's folding stage and loads fed by an ideal sine current (``hd3_floor_fold``)
      - ≤ -70 dBc
-     - -97.66
-     - -91.64
+     - -94.97
+     - -90.68
      - -102.2
      -
      - extracted int1
@@ -481,10 +493,10 @@ offsets and common-mode errors under mismatch.
      - model and extracted int1
    * - Input-referred offset of int1 and the DAC, from the DAC balance at zero input, fixed-seed mismatch (``int1_offset``)
      - ±8 mV
-     - 2.45
-     - 2.18
-     - 2.88
-     - 2.29
+     - -2.45
+     - -2.28
+     - -2.76
+     - -2.33
      - extracted int1, servo
    * - Comparator input offset behind int2's output impedance, fixed-seed mismatch (``cmp_offset``)
      - ±30 mV
@@ -495,31 +507,31 @@ offsets and common-mode errors under mismatch.
      - schematic
    * - Int1 output common mode against its reference, fixed-seed mismatch (``cm1_error``)
      - ±25 mV
-     - -4.86
-     - -5.72
-     - 5.65
-     - -7.43
+     - 8.06
+     - 7.69
+     - 9.07
+     - 7.89
      - extracted int1, servo
    * - Int2 output common mode against its reference, fixed-seed mismatch (``cm2_error``)
      - ±50 mV
-     - -13.25
-     - -16.56
-     - -9.59
-     - -17.24
+     - -12.95
+     - -16.24
+     - -9.20
+     - -16.70
      - extracted int1, servo
    * - Read-back error of a bench-only known differential current in the offset deck (``offset_readback``)
      - ±2 %
-     - -0.138
-     - -0.176
-     - -0.103
+     - -0.133
      - -0.174
+     - -0.101
+     - -0.178
      - extracted int1, servo
    * - Largest DAC switch resistance against its resistor half (``dac_switch``)
      - ≤ 1 %
-     - 0.519
-     - 0.616
-     - 0.458
-     - 0.827
+     - 0.517
+     - 0.613
+     - 0.457
+     - 0.822
      - extracted int1, servo
    * - Least int1 folding cascode current, full-scale input and the DAC's active half with the minority bit (``cascode_min_current``)
      - ≥ 3 µA
@@ -529,15 +541,16 @@ offsets and common-mode errors under mismatch.
      - 5.22
      - extracted int1
 
-Both configurations ended in SIGNOFF PASS. The run took 3691 s of wall
-time and 396 CPU-minutes on 8 cores, with the configurations one after the
+Both configurations ended in SIGNOFF PASS. The run took 4050 s of wall
+time and 436 CPU-minutes on 8 cores, with the configurations one after the
 other and never more simulations than cores.
 The planted faults of the run were each caught: the bias without its
 start-up device fails ``bias_startup`` (60 us), one auxiliary unit left out
-of the drawn first integrator fails the model's ``sndr`` row (59.05, 57.77,
-59.66 and 58.60 dB at tt, ss_cold, ff_hot and ss_cold_lowrc), a settling
-count of 25 clocks fails ``decimator_bench`` (5485 failures), and the auxiliary drains wired to the
-uncrossed folding nodes fail the first integrator's LVS.
+of the drawn first integrator fails the model's ``sndr`` row (59.01, 57.74,
+59.61 and 58.65 dB at tt, ss_cold, ff_hot and ss_cold_lowrc), a settling
+count of 25 clocks fails ``decimator_bench`` (5359 failures), and the
+auxiliary drains wired to the uncrossed folding nodes fail the first
+integrator's LVS.
 
 6. Real-number model
 --------------------
@@ -581,7 +594,7 @@ parameter is typed in. The table below gives the parameters at each corner
    * - Gm1, short-circuit current per source volt (µS)
      - 6.872
      - 6.395
-     - 7.465
+     - 7.464
      - 7.668
    * - C1 (pF)
      - 43.21
@@ -589,15 +602,15 @@ parameter is typed in. The table below gives the parameters at each corner
      - 38.59
      - 38.61
    * - int1 DC gain Gm1/G1 (dB)
-     - 48.2
-     - 48.6
-     - 46.9
-     - 45.3
+     - 48.0
+     - 48.1
+     - 47.2
+     - 46.1
    * - HD3 of the fitted transfer at 200 mVpp (dBc)
      - -96.2
      - -83.9
      - -110.9
-     - -104.1
+     - -104.0
    * - DAC active level Idac/Gm1 (mV)
      - 386.4
      - 374.7
@@ -605,19 +618,19 @@ parameter is typed in. The table below gives the parameters at each corner
      - 412.8
    * - DAC full scale over a period (mV)
      - 192.9
-     - 187.1
+     - 187.0
      - 200.2
      - 206.1
    * - Gm2 (µS)
-     - 1.578
+     - 1.576
      - 1.445
-     - 1.755
-     - 1.933
+     - 1.751
+     - 1.929
    * - int2 DC gain (dB)
      - 43.0
      - 42.7
      - 43.3
-     - 43.0
+     - 43.1
    * - Rz (kΩ)
      - 521.1
      - 566.5
@@ -634,13 +647,13 @@ parameter is typed in. The table below gives the parameters at each corner
      - 1.60
      - 1.44
    * - Input noise, 0.5 Hz to 1 kHz (µVrms)
-     - 8.24
-     - 7.87
-     - 8.79
-     - 8.00
+     - 8.28
+     - 7.92
+     - 8.84
+     - 8.05
    * - DAC turn-on after the falling clock edge (ns)
-     - 4.45
-     - 5.53
+     - 4.46
+     - 5.97
      - 3.34
      - 5.45
    * - DAC turn-off after the rising clock edge (ns)
@@ -649,10 +662,10 @@ parameter is typed in. The table below gives the parameters at each corner
      - 1.25
      - 2.45
    * - Bias start-up, t_wake (µs)
-     - 11.3
-     - 13.1
-     - 9.3
-     - 11.1
+     - 10.6
+     - 12.2
+     - 9.0
+     - 12.7
 
 The offsets of int1 and of the comparator are below 1 uV at every corner,
 because these runs hold no mismatch. The model's cubic term comes from a DC
@@ -682,40 +695,40 @@ gives both densities side by side, from the same run.
      - ss_cold_lowrc
    * - -0.75
      - 0.10938 / 0.10938
-     - 0.09766 / 0.09766
+     - 0.09766 / 0.10156
      - 0.12500 / 0.12500
-     - 0.13281 / 0.13281
+     - 0.14062 / 0.13672
    * - -0.50
      - 0.24219 / 0.24219
      - 0.23438 / 0.23438
-     - 0.25391 / 0.25000
-     - 0.26172 / 0.25781
+     - 0.25391 / 0.24609
+     - 0.25391 / 0.25781
    * - 0
+     - 0.50000 / 0.49609
      - 0.50000 / 0.50000
      - 0.50000 / 0.50000
-     - 0.50000 / 0.50391
-     - 0.50000 / 0.50000
+     - 0.50000 / 0.49609
    * - +0.50
-     - 0.76172 / 0.76172
-     - 0.76562 / 0.76953
+     - 0.75781 / 0.76172
+     - 0.76953 / 0.76953
      - 0.75000 / 0.75000
-     - 0.73828 / 0.74609
+     - 0.74219 / 0.74609
    * - +0.75
-     - 0.88672 / 0.89062
+     - 0.89062 / 0.89062
      - 0.90234 / 0.90234
      - 0.87500 / 0.87500
      - 0.86328 / 0.86328
    * - Worst difference (% of FS)
      - 0.39
      - 0.39
-     - 0.39
      - 0.78
+     - 0.39
 
 One count in 256 bits is 0.39% of full scale, so the model and the
 transistors agree to within two counts at every corner, against the 2% limit.
 The wakeup bench makes its five records one after another on one core, and
-took 29 to 34 minutes a corner in the CI run. The model bench, which makes
-the block runs and the model's sine alone, took about 2.6 minutes a corner.
+took 33 to 36 minutes a corner in the CI run. The model bench, which makes
+the block runs and the model's sine alone, took about 2 minutes a corner.
 
 7. Decimator
 ------------
@@ -851,7 +864,7 @@ window at 100 us.
 
 .. image:: wake_windows.png
 
-The drawn first integrator (369.5 by 375.6 um) is shown last, drawn by
+The drawn first integrator (370.7 by 382.3 um) is shown last, drawn by
 ``make layout-png``.
 
 .. image:: figlin_int1_layout.png
@@ -860,7 +873,7 @@ The drawn first integrator (369.5 by 375.6 um) is shown last, drawn by
 -------------
 
 Chopping the input pairs would move their flicker noise out of the band.
-The input noise is 8.79 uVrms at the worst corner (ff_hot) against the
+The input noise is 8.84 uVrms at the worst corner (ff_hot) against the
 10 uVrms limit and the 7 uVrms stretch goal, and the input pairs' flicker
 noise is the largest share of the noise budget (*Figlin architecture*,
 section 4). Chopping is later work and is not part of this design.

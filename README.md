@@ -48,7 +48,7 @@ corners.
 ## 2. Results
 
 The table gives each row of the specification at its worst corner, from the
-clean-clone CI run of commit d591c47 (`make test`, whole `signoff run` on
+clean-clone CI run of commit 263928f (`make test`, whole `signoff run` on
 each configuration). The datasheet (`doc/datasheet.rst`, section 5) gives
 every row at every corner, with the project's own rows, and the model's
 parameters and densities beside the transistors'. "Extracted int1" means that
@@ -58,32 +58,40 @@ noise analysis and its devices are silent in transient.
 
 | Figure (row) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 71.83 dB | ss_cold | model |
-| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.78% | ss_cold_lowrc | model and extracted int1 |
-| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 80.65 dB | tt | extracted int1 |
-| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -78.16 dBc | ss_cold, sample 5 | extracted int1 |
-| HD3 stretch (`hd3_stretch`, `hd3_extracted_stretch`) | ≤ -75 dBc | -78.16 dBc | ss_cold, sample 5 | extracted int1 |
-| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 28.91 dB | tt | extracted int1 |
-| Wake-up window difference (`wake`) | ≤ 3% of FS | 1.56% | ff_hot, ss_cold_lowrc | extracted int1 |
+| SNDR of the model, -12 dBFS at 250 Hz (`sndr`) | ≥ 68 dB | 72.00 dB | ff_hot | model |
+| Model against transistors, five DC inputs (`model_agreement`) | ≤ 2% of FS | 0.78% | ff_hot | model and extracted int1 |
+| SNDR of the transistor modulator, 2048 clocks (`conversion_sine`) | ≥ 68 dB | 73.00 dB | tt | extracted int1 |
+| HD3 of int1, 200 mVpp at 1 kHz (`hd3`, `hd3_extracted`) | ≤ -64 dBc | -79.51 dBc | ss_cold, sample 6 | extracted int1 |
+| HD3 stretch (`hd3_stretch`, `hd3_extracted_stretch`) | ≤ -75 dBc | -79.51 dBc | ss_cold, sample 6 | extracted int1 |
+| Cancellation benefit (`hd3_benefit`) | ≥ 18 dB | 28.14 dB | tt | extracted int1 |
+| Wake-up window difference (`wake`) | ≤ 3% of FS | 0.78% | every corner | extracted int1 |
 | Density error at ±half scale (`conversion_dc`) | ≤ 5% of FS | 1.95% | ss_cold | extracted int1 |
-| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 13.05 µs | ss_cold | extracted int1 |
-| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.79 µVrms | ff_hot | extracted int1, .noise estimate |
-| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.79 µVrms, missed | ff_hot | extracted int1, .noise estimate |
-| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 47.59 µA | tt | extracted int1 |
-| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 40.5 nA | ff_hot | extracted int1 |
-| Common-mode phase margins (`cmfb1_phase_margin`, `cmfb2_phase_margin`) | ≥ 45° | 79.0°, 76.3° | ss_cold, ff_hot | extracted int1, servo |
+| Bias start-up from zero current (`bias_startup`) | ≤ 20 µs | 12.69 µs | ss_cold_lowrc | extracted int1 |
+| Input noise, 0.5 Hz to 1 kHz (`noise`) | ≤ 10 µVrms | 8.84 µVrms | ff_hot | extracted int1, .noise estimate |
+| Input noise stretch (`noise_stretch`) | ≤ 7 µVrms | 8.84 µVrms, missed | ff_hot | extracted int1, .noise estimate |
+| Active current at 1.8 V (`active_current`) | ≤ 50 µA | 47.52 µA | tt | extracted int1 |
+| Power-down current at 70 C (`pd_current`) | ≤ 200 nA | 40.6 nA | ff_hot | extracted int1 |
+| Common-mode phase margins (`cmfb1_phase_margin`, `cmfb2_phase_margin`) | ≥ 45° | 76.0°, 76.3° | ss_cold, ff_hot | extracted int1, servo |
 | Decimator logic bench and reset test (`decimator_bench`, `decimator_reset`) | 0, 0 | 0, 0 | | RTL in Icarus |
 | Decimator setup and hold slack (`decimator_setup_slack`, `decimator_hold_slack`) | ≥ 0 ns | 973.05 ns, 0.269 ns | slow, fast | routed netlist |
 | Decimator routing violations (`decimator_route`) | 0 | 0 | | routed netlist |
 
 Every row is met, and the noise stretch goal is missed. Both configurations
 ended in SIGNOFF PASS and the planted faults were each caught. The run took
-3691 s of wall time and 396 CPU-minutes on 8 cores. The sine record alone
-takes 47 minutes of one core, so CI misses its 30-minute target and the
+4050 s of wall time and 436 CPU-minutes on 8 cores. The sine record alone
+takes 51 minutes of one core, so CI misses its 30-minute target and the
 project's 55-minute goal, and a machine of 2 cores would need at least
-198 minutes (*Figlin design notes*, section 8.13, gives the time of each
+218 minutes (*Figlin design notes*, section 8.13, gives the time of each
 bench). The project's open items, with their reasons, stand in
 `signoff/pending`.
+
+The 2048-clock sine record holds eight in-band bins, so its figure moves by
+several dB from one record to the next: records at tt with the input common
+mode moved by 1 and 2 mV either way read 77.36 to 79.41 dB (*Figlin design
+notes*, section 8.15). Outside CI, `make crossings-sine` runs the same
+record at the five crossings of 1.7 V and 70 C, where int1's loads have the
+least headroom. At commit 263928f it read 76.62 dB at worst (ss_1v7_highrc)
+and 81.11 dB at ff_1v7_lowrc, with no wrong decision.
 
 Two benches hold the loop's differential operating point with a bench-only
 linear servo in place of the comparator and DAC: the stability bench
@@ -103,7 +111,7 @@ floor in band (*Figlin design notes*, section 4.6). They count the bits that
 go against the sign of the comparator's input where it exceeds 5 mV, and the
 count is 0 in every run listed here. A spectrum of the transistor sine record
 is shown below (`doc/sine_spectrum.png`, drawn by `benches/sine_post.py
---plot` from the sine record of the CI run above, 80.65 dB).
+--plot` from the sine record of the CI run above, 73.00 dB).
 
 ![Bitstream spectrum at tt](doc/sine_spectrum.png)
 
@@ -126,7 +134,7 @@ Each leaf block is one file in `spice/`, listed below.
 
 | Cell | Contents |
 |---|---|
-| figlin_int1 | R-2R-R divider, primary and auxiliary PMOS pairs from identical 10/20 units (8 and 1 per side) with their wells on their common sources, unit tail sources, folding sinks and PMOS loads degenerated by 2.85 µm wide res_high_po, cascodes, C1 of 40 pF as antiparallel MIM halves, common-mode feedback, outputs held near VREFN in power-down |
+| figlin_int1 | R-2R-R divider, primary and auxiliary PMOS pairs from identical 10/20 units (8 and 1 per side) with their wells on their common sources, unit tail sources, folding sinks and PMOS loads degenerated by 2.85 µm wide res_high_po, cascodes, C1 of 40 pF as antiparallel MIM halves, common-mode feedback to the midpoint of the loads' sources and a diode, outputs held near VREFN in power-down |
 | figlin_int2 | degenerated NMOS pair with two tails, PMOS loads, C2 of 15 pF in series with Rz of 520 kΩ, common-mode feedback |
 | figlin_cmp | StrongARM comparator, SR latch forced low by PD, retiming flip-flop, output buffer |
 | figlin_dac | return-to-zero DAC of four 356 kΩ res_high_po halves, each with its own switches; while the clock is low both halves of a side take the bit's reference, while it is high one half of each side goes to VREFP and the other to VREFN; every half parked at VREFN in power-down |
@@ -155,7 +163,7 @@ which `make model-params` generates from the model bench's block runs at tt
 own block simulations first.
 
 The whole transistor modulator converts the same sine over 2048 clocks with
-`make sine` (about 45 minutes of one core). It prints the SNDR and the count
+`make sine` (about 50 minutes of one core). It prints the SNDR and the count
 of wrong decisions, and writes the spectrum to `doc/sine_spectrum.png`.
 
     make sine
@@ -164,7 +172,9 @@ While designing, one bench runs at one corner with
 `make bench BENCH=hd3 CORNER=tt`. `make layout` draws the first integrator
 into `build/gds/figlin_int1.gds`, and `make crossings` runs each block's
 shortest bench at the crossings of the specified ranges that are not
-corners of the sign-off (*Figlin design notes*, section 6). `make decimator`
+corners of the sign-off (*Figlin design notes*, section 6). `make
+crossings-sine` runs the transistor sine record at the five crossings of
+1.7 V and 70 C, about an hour of one core each. `make decimator`
 runs the decimator's logic bench and reset test in Icarus, `make
 decimator-flow` takes it through the stock OpenROAD flow, and `make plots`
 draws the datasheet's plots from a model bench run at every corner, a wakeup

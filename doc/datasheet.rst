@@ -224,7 +224,10 @@ other blocks' schematics (transistor netlists with junction areas and
 estimated wire loads), "schematic" a bench that holds no first integrator,
 and "model" the real-number model with parameters from block runs at the
 same corner. Noise is a ``.noise`` estimate, because ngspice has no periodic
-noise analysis and its devices are silent in transient. The power-down
+noise analysis and its devices are silent in transient. It holds the DAC in
+its return-to-zero phase (CLK high), in which each folding node sees one
+half on each reference and no differential current. Held at either bit, the
+estimate fails the 10 µVrms limit. The power-down
 current is taken at 70 C at each corner.
 
 The specification's rows are given first.

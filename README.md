@@ -54,7 +54,10 @@ every row at every corner, with the project's own rows, and the model's
 parameters and densities beside the transistors'. "Extracted int1" means that
 the bench ran the extracted first integrator with the other blocks'
 schematics. Noise is a `.noise` estimate, because ngspice has no periodic
-noise analysis and its devices are silent in transient.
+noise analysis and its devices are silent in transient. It holds the DAC in
+its return-to-zero phase (CLK high), in which each folding node sees one
+half on each reference and no differential current. Held at either bit, the
+estimate fails the 10 µVrms limit.
 
 | Figure (row) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|

@@ -835,10 +835,10 @@ counts 25 settling clocks instead of 26, and the logic bench must fail on it.
 The plots below are drawn by ``make plots`` (``benches/plots.py``) from
 simulation output.
 
-The model's bitstream spectrum at its worst corner, ss_cold, is shown first.
+The model's bitstream spectrum at its worst corner, ff_hot, is shown first.
 It was drawn by ``make plots`` on the circuits and benches of commit
-d591c47, from its own model bench run at every corner, whose parameters and
-SNDR (71.83 dB at ss_cold) are those of the CI run of section 5. The
+263928f, from its own model bench run at every corner, whose parameters and
+SNDR (72.00 dB at ff_hot) are those of the CI run of section 5. The
 -12 dBFS tone sits on bin 64 of 65536 clocks, and the in-band floor rises at
 40 dB a decade, as the second-order loop shapes it, above the flat floor of
 the input noise.
@@ -850,7 +850,7 @@ plain pair of equal current and gm, is shown next. It comes from ``signoff
 sim signoff/figlin.toml hd3 --corner tt --samples 0 --at
 amp=0.0125,0.025,0.05,0.075,0.1`` in the same ``make plots``, on
 the extracted first integrator with the return-to-zero DAC driven as in the
-loop. The cancelled stage reads -108.3, -103.7, -90.5, -77.6 and -63.6 dBc at
+loop. The cancelled stage reads -108.5, -103.2, -89.7, -77.6 and -63.5 dBc at
 50, 100, 200, 300 and 400 mVpp, against -85.7 to -49.4 dBc for the plain
 pair. The benefit row is specified at 200 mVpp. At 400 mVpp, twice that
 level, the sweep reads 14.2 dB and ``signoff sim`` prints the row as missed
